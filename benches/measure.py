@@ -31,7 +31,8 @@ GAIN = 20.0
 FLAT_TOLERANCE_V = 1e-6
 FLAT_TIME_S = 20e-6
 
-# Start-up
+# Start-up, one file a supply ramp: 10 us, 1 ms and a step at t = 0
+STARTUP_FILES = ("startup_1.txt", "startup_2.txt", "startup_3.txt")
 SETTLE_ERROR_V = 5e-3
 STARTUP_CURRENT_FRACTION = 0.01
 
@@ -172,7 +173,7 @@ def transfer(folder):
     return {"error_mv": np.max(np.abs(error)) * 1e3, "steps": len(ends)}
 
 
-def settle_time_us(folder, file_name):
+def settle_time_us(folder, file_name, mismatch=False):
     """Time from the ramp's end until OUT and the start-up current stay settled, or the run's length."""
     time, out, vref, vd, startup_ua, core_ua, ramp_end = read_vectors(
         folder, file_name, "time", "out", "vref", "vd", "i_startup_ua", "i_core_ua", "ramp_end")
@@ -183,7 +184,16 @@ def settle_time_us(folder, file_name):
     if time[-1] < ramp_end:
         raise BadRun(f"{file_name} ends before its supply ramp does.")
 
-    settled = (np.abs(out - vref - GAIN * vd) <= SETTLE_ERROR_V) & (startup_ua < STARTUP_CURRENT_FRACTION * core_ua)
+    target = vref + GAIN * vd
+    if mismatch:
+        # A healthy sample's offset moves OUT by tens of mV, so we settle on the final value and
+        # hold that value and the core current to the alive windows, which a dead reference misses.
+        near = np.abs(out - out[-1]) <= SETTLE_ERROR_V
+        near &= abs(out[-1] - target[-1]) <= MISMATCH_OUT_ERROR_MAX_MV * 1e-3
+        near &= (core_ua >= IREF_MIN_UA) & (core_ua <= IREF_MAX_UA)
+    else:
+        near = np.abs(out - target) <= SETTLE_ERROR_V
+    settled = near & (startup_ua < STARTUP_CURRENT_FRACTION * core_ua)
     unsettled = np.flatnonzero((time >= ramp_end) & ~settled)
     if len(unsettled) == 0:
         return 0.0
@@ -192,11 +202,19 @@ def settle_time_us(folder, file_name):
     return (time[unsettled[-1]] - ramp_end) * 1e6
 
 
-def startup(folder):
-    files = sorted(path.name for path in folder.glob("startup_*.txt"))
-    if not files:
-        raise BadRun("There is no startup_*.txt in the run folder.")
-    return {"settle_us": max(settle_time_us(folder, name) for name in files)}
+def startup(folder, mismatch=False):
+    found = sorted(path.name for path in folder.glob("startup_*.txt"))
+    missing = [name for name in STARTUP_FILES if name not in found]
+    extra = [name for name in found if name not in STARTUP_FILES]
+    if missing:
+        raise BadRun(f"The run folder lacks {', '.join(missing)}, so a supply ramp was not run.")
+    if extra:
+        raise BadRun(f"The run folder holds {', '.join(extra)} beside the three ramps, so it is not one startup run.")
+    return {"settle_us": max(settle_time_us(folder, name, mismatch) for name in STARTUP_FILES)}
+
+
+def startup_mismatch(folder):
+    return startup(folder, mismatch=True)
 
 
 def at_frequency(file_name, frequency, values, wanted):
@@ -372,6 +390,7 @@ def headroom(folder):
 BENCHES = {
     "transfer": transfer,
     "startup": startup,
+    "startup_mismatch": startup_mismatch,
     "ac": ac,
     "noise": noise,
     "hd3": hd3,

@@ -27,6 +27,10 @@ xrig1 vdd1 out1 vref_src core1 startup1 startup_rig
 xrig2 vdd2 out2 vref_src core2 startup2 startup_rig
 xrig3 vdd3 out3 vref_src core3 startup3 startup_rig
 
+* Gear integration, because under the trapezoidal rule the start-up current read 35 nA to 55 nA
+* of ringing until the next breakpoint, which held the 1% criterion long after the core had settled.
+.options method=gear
+
 .control
 tran 0.1u 1.2m uic
 set wr_singlescale

@@ -13,7 +13,8 @@ CASES = 3
 
 
 def run_headroom(corner):
-    result = subprocess.run(["signoff", "sim", "signoff/jarlin.toml", "headroom", "--corner", corner],
+    result = subprocess.run(["signoff", "sim", "signoff/jarlin.toml", "headroom", "--corner", corner,
+                             "--schematic"],
                             cwd=ROOT, capture_output=True, text=True, timeout=600)
     where = re.search(r"runs in (\S+)", result.stdout)
     assert where, result.stdout + result.stderr

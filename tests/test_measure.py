@@ -272,40 +272,45 @@ def test_transfer_needs_two_steps(tmp_path, monkeypatch, capsys):
 
 # Start-up
 
-def write_startup(path, settle_us, startup_off_us=None, ramp_end_us=10.0, length_us=100.0):
+def write_startup(path, settle_us, startup_off_us=None, ramp_end_us=10.0, length_us=100.0, offset_v=1e-3, core=10.0):
     """OUT off until settle_us after the ramp's end, the start-up current off at startup_off_us."""
     time = np.linspace(0, length_us * 1e-6, 1001)
     after = time - ramp_end_us * 1e-6
     vref = np.full(len(time), 0.9)
     vd = np.full(len(time), 0.01)
-    out = np.where(after < settle_us * 1e-6, 0.5, 1.1 + 1e-3)
-    core_ua = np.full(len(time), 10.0)
+    out = np.where(after < settle_us * 1e-6, 0.5, 1.1 + offset_v)
+    core_ua = np.full(len(time), core)
     startup_off = settle_us if startup_off_us is None else startup_off_us
     startup_ua = np.where(after < startup_off * 1e-6, 5.0, 0.05)
     write_table(path, ("time", time), ("out", out), ("vref", vref), ("vd", vd), ("i_startup_ua", startup_ua),
                 ("i_core_ua", core_ua), ("ramp_end", np.full(len(time), ramp_end_us * 1e-6)))
 
 
-@pytest.mark.parametrize("settles, worst", [((12.05, 30.05), 30.0), ((30.05, 12.05), 30.0)])
-def test_startup_worst_file(tmp_path, monkeypatch, capsys, settles, worst):
-    for index, settle_us in enumerate(settles):
-        write_startup(tmp_path / f"startup_{index}.txt", settle_us)
+def write_ramps(folder, settles, **others):
+    """The three ramp files, each settling at its own time."""
+    for index, settle_us in enumerate(settles, start=1):
+        write_startup(folder / f"startup_{index}.txt", settle_us, **others)
+
+
+@pytest.mark.parametrize("settles", [(12.05, 30.05, 5.05), (30.05, 12.05, 5.05), (5.05, 12.05, 30.05)])
+def test_startup_worst_file(tmp_path, monkeypatch, capsys, settles):
+    write_ramps(tmp_path, settles)
     code, figures, _ = run("startup", tmp_path, monkeypatch, capsys)
     assert code == 0
     # the settle time is that of the last unsettled sample
-    assert figures == {"settle_us": pytest.approx(worst, abs=1e-6)}
+    assert figures == {"settle_us": pytest.approx(30.0, abs=1e-6)}
 
 
 def test_startup_waits_for_the_startup_current(tmp_path, monkeypatch, capsys):
-    write_startup(tmp_path / "startup_slow.txt", 5.05, startup_off_us=40.05)
+    write_ramps(tmp_path, (5.05, 5.05, 5.05))
+    write_startup(tmp_path / "startup_2.txt", 5.05, startup_off_us=40.05)
     code, figures, _ = run("startup", tmp_path, monkeypatch, capsys)
     assert figures == {"settle_us": pytest.approx(40.0, abs=1e-6)}
 
 
-@pytest.mark.parametrize("order", [("never", "fast"), ("fast", "never")])
-def test_startup_that_never_settles_reads_the_run_length(tmp_path, monkeypatch, capsys, order):
-    for name in order:
-        write_startup(tmp_path / f"startup_{name}.txt", 200.0 if name == "never" else 5.05)
+@pytest.mark.parametrize("never", [1, 3])
+def test_startup_that_never_settles_reads_the_run_length(tmp_path, monkeypatch, capsys, never):
+    write_ramps(tmp_path, [200.0 if index == never else 5.05 for index in (1, 2, 3)])
     code, figures, _ = run("startup", tmp_path, monkeypatch, capsys)
     assert figures == {"settle_us": pytest.approx(100.0)}
 
@@ -314,9 +319,50 @@ def test_startup_without_files_fails(tmp_path, monkeypatch, capsys):
     assert_fails("startup", tmp_path, monkeypatch, capsys)
 
 
+@pytest.mark.parametrize("lost", ["startup_1.txt", "startup_3.txt"])
+def test_startup_with_a_ramp_missing_fails(tmp_path, monkeypatch, capsys, lost):
+    write_ramps(tmp_path, (5.05, 5.05, 5.05))
+    (tmp_path / lost).unlink()
+    assert_fails("startup", tmp_path, monkeypatch, capsys)
+
+
+def test_startup_with_an_extra_ramp_fails(tmp_path, monkeypatch, capsys):
+    write_ramps(tmp_path, (5.05, 5.05, 5.05))
+    write_startup(tmp_path / "startup_4.txt", 5.05)
+    assert_fails("startup", tmp_path, monkeypatch, capsys)
+
+
+@pytest.mark.parametrize("offset_v", [0.03, -0.03])
+def test_startup_mismatch_settles_on_the_final_value(tmp_path, monkeypatch, capsys, offset_v):
+    write_ramps(tmp_path, (12.05, 30.05, 5.05), offset_v=offset_v)
+    code, figures, _ = run("startup_mismatch", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures == {"settle_us": pytest.approx(30.0, abs=1e-6)}
+
+    # the same offset never settles against VREF + 20 vd
+    code, figures, _ = run("startup", tmp_path, monkeypatch, capsys)
+    assert figures == {"settle_us": pytest.approx(100.0)}
+
+
+@pytest.mark.parametrize("offset_v, core", [(0.3, 10.0), (-0.3, 10.0), (0.001, 0.0), (0.001, 12.0)])
+def test_startup_mismatch_holds_the_alive_windows(tmp_path, monkeypatch, capsys, offset_v, core):
+    write_ramps(tmp_path, (5.05, 5.05, 5.05))
+    write_startup(tmp_path / "startup_2.txt", 5.05, offset_v=offset_v, core=core)
+    code, figures, _ = run("startup_mismatch", tmp_path, monkeypatch, capsys)
+    assert figures == {"settle_us": pytest.approx(100.0)}
+
+
+def test_startup_mismatch_of_a_dead_reference_reads_the_run_length(tmp_path, monkeypatch, capsys):
+    # OUT parked at its target and the start-up current off, but no core current
+    write_ramps(tmp_path, (5.05, 5.05, 5.05))
+    write_startup(tmp_path / "startup_3.txt", 0.0, startup_off_us=0.0, core=0.0)
+    code, figures, _ = run("startup_mismatch", tmp_path, monkeypatch, capsys)
+    assert figures == {"settle_us": pytest.approx(100.0)}
+
+
 def test_startup_garbled_file_fails(tmp_path, monkeypatch, capsys):
-    write_startup(tmp_path / "startup_a.txt", 5.05)
-    (tmp_path / "startup_b.txt").write_text(" time out\n 0.0\n")
+    write_ramps(tmp_path, (5.05, 5.05, 5.05))
+    (tmp_path / "startup_2.txt").write_text(" time out\n 0.0\n")
     assert_fails("startup", tmp_path, monkeypatch, capsys)
 
 

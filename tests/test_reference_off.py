@@ -19,9 +19,10 @@ def copy(tmp_path_factory):
     return folder
 
 
+# The schematic is simulated, since this tests the alive check and not the drawing
 @pytest.mark.parametrize("bench, figure", [("ac", "gain"), ("supply", "idd_ua"), ("transfer", "error_mv")])
 def test_dead_reference_prints_no_figure(copy, bench, figure):
-    result = subprocess.run(["signoff", "sim", "signoff/jarlin.toml", bench, "--corner", "tt"],
+    result = subprocess.run(["signoff", "sim", "signoff/jarlin.toml", bench, "--corner", "tt", "--schematic"],
                             cwd=copy, capture_output=True, text=True, timeout=600)
     text = result.stdout + result.stderr
     assert "reference current" in text, text
