@@ -2,26 +2,64 @@
 CONFIG := signoff/jarlin.toml
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all transfer test signoff headroom rnet clean
+LAYOUT_CELLS := jarlin_ref jarlin_amp jarlin_rnet
+CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' crossings/corners.toml)
+# configuration and bench of each crossing run, the headroom bench on the schematic since it names devices
+CROSSING_RUNS := jarlin.transfer jarlin.startup jarlin.loop jarlin.headroom jarlin_ref.ref jarlin_amp.amp jarlin_rnet.rnet
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all transfer test signoff headroom rnet layout crossings clean FORCE
 
 all: transfer
 
-transfer:
+transfer: layout
 	signoff sim $(CONFIG) transfer --corner tt
 
 test:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 headroom:
-	@for corner in $(CORNERS); do signoff sim $(CONFIG) headroom --corner $$corner || exit 1; done
+	@for corner in $(CORNERS); do signoff sim $(CONFIG) headroom --corner $$corner --schematic || exit 1; done
 
 rnet: spice/jarlin_rnet.spice
 
-spice/jarlin_rnet.spice: scripts/make_rnet.py
+spice/jarlin_rnet.spice: scripts/make_rnet.py layout/jarlin_rnet.table
 	python3 scripts/make_rnet.py
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+# Magic prints its errors and goes on, so the driver exits non-zero and we check for the GDS
+build/layout/%.gds: layout/%.tcl layout/build.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	CELL=$* $(MAGIC) layout/build.tcl </dev/null >build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
+	test -s $@
+
+build/layout/jarlin_rnet.gds: layout/jarlin_rnet.table
+
+# Each bench runs its crossings in turn, since its run folder is shared, and the benches may run in
+# parallel (make -j6 crossings). Every run is kept, failures too.
+crossings: $(CROSSING_RUNS:%=build/crossings/%.txt)
+	@cat $^ >build/crossings/figures.txt
+	@cat build/crossings/figures.txt
+
+build/crossings/%.txt: layout FORCE
+	@mkdir -p build/crossings
+	@rm -f $@
+	@config=$(basename $*); bench=$(subst .,,$(suffix $*)); \
+	view=$$(test $$bench = headroom && echo " --schematic"); \
+	for corner in $(CROSSINGS); do \
+	    log=build/crossings/$*.$$corner.log; \
+	    signoff sim crossings/$$config.toml $$bench --corner $$corner$$view >$$log 2>&1; \
+	    echo "exit $$? of signoff sim crossings/$$config.toml $$bench --corner $$corner$$view" >>$$log; \
+	    grep -E "^$$bench $$corner:|^row |^exit |FAIL|rror" $$log >>$@; \
+	done
+
+FORCE:
 
 clean:
 	rm -rf build

@@ -63,13 +63,9 @@ xsinkout OUT IBP VSS VSS sky130_fd_pr__nfet_01v8 W=225 L=15 nf=9 ad=36.25 as=36.
 * about 1.2 kOhm, above 1/gm of the output device so the zero sits in the left half-plane
 xnull o1 cz VSS sky130_fd_pr__res_high_po_1p41 l=4
 * about 2.9 pF, GBW near gm1/Cc = 50 MHz and a loop crossover near 2.5 MHz
-xmiller cz OUT sky130_fd_pr__cap_mim_m3_1 W=38 L=38
-
-* estimated wire loads, removed once the block is drawn
-cwire_inp INP VSS 20f
-cwire_inn INN VSS 20f
-cwire_fa fa VSS 15f
-cwire_fb fb VSS 15f
-cwire_o1 o1 VSS 20f
-cwire_out OUT VSS 40f
+* four 19 x 19 um units of about 0.74 pF, since the kit's generator draws at most 30 x 30 um
+xmiller1 cz OUT sky130_fd_pr__cap_mim_m3_1 W=19 L=19
+xmiller2 cz OUT sky130_fd_pr__cap_mim_m3_1 W=19 L=19
+xmiller3 cz OUT sky130_fd_pr__cap_mim_m3_1 W=19 L=19
+xmiller4 cz OUT sky130_fd_pr__cap_mim_m3_1 W=19 L=19
 .ends jarlin_amp

@@ -10,6 +10,7 @@ import pytest
 REPO = Path(__file__).resolve().parent.parent
 GENERATOR = REPO / "scripts" / "make_rnet.py"
 NETLIST = REPO / "spice" / "jarlin_rnet.spice"
+TABLE = REPO / "layout" / "jarlin_rnet.table"
 
 UNIT_MODEL = "sky130_fd_pr__res_high_po_1p41"
 PORTS = ["VINP", "VINN", "VREF", "P", "N", "OUT", "VSS"]
@@ -87,6 +88,22 @@ def test_generator_reproduces_committed_file(tmp_path):
     output = tmp_path / "jarlin_rnet.spice"
     subprocess.run([sys.executable, str(GENERATOR), str(output)], check=True)
     assert output.read_bytes() == NETLIST.read_bytes()
+
+
+@pytest.mark.parametrize("old, new", [
+    ("R2A A N OUT series 5", "R2A A N OUT series"),
+    ("parallel 4", "paralel 4"),
+    ("array DABababABABABababABD", "array DABababABABABababABX"),
+    ("array DABababABABABababABD", "array DABababABBBABababABD"),
+])
+def test_generator_refuses_a_garbled_table(tmp_path, old, new):
+    table = tmp_path / "garbled.table"
+    table.write_text(TABLE.read_text().replace(old, new, 1))
+    output = tmp_path / "jarlin_rnet.spice"
+    result = subprocess.run([sys.executable, str(GENERATOR), str(output), "--table", str(table)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and "make_rnet:" in result.stderr
+    assert not output.exists()
 
 
 def test_header_says_generated():

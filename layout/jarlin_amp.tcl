@@ -1,0 +1,445 @@
+# Jarlin two-stage amplifier (jarlin_amp)
+# Lengths in um. Every row of transistors has its gate contacts on top and its source and drain
+# strips running down on metal1 into the channel below it, where horizontal metal2 buses collect
+# them. Vertical metal3 trunks on the right join the buses of one net; VSS is the p-tap ring.
+
+# geometry helpers
+proc on_grid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set xa [on_grid [expr {min($x1, $x2)}]]
+    set xb [on_grid [expr {max($x1, $x2)}]]
+    set ya [on_grid [expr {min($y1, $y2)}]]
+    set yb [on_grid [expr {max($y1, $y2)}]]
+    box ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc via1 {x y} {
+    square metal1 $x $y 0.32
+    square metal2 $x $y 0.40
+    square via1 $x $y 0.26
+}
+
+proc via2 {x y} {
+    square metal2 $x $y 0.40
+    square metal3 $x $y 0.50
+    square via2 $x $y 0.28
+}
+
+proc via3 {x y} {
+    square metal3 $x $y 0.50
+    square metal4 $x $y 0.50
+    square via3 $x $y 0.32
+}
+
+proc label_at {name layer x y} {
+    box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
+    label $name c $layer
+}
+
+# One kit transistor with its lower-left corner at x y and gate contacts on top only. Returns
+# the gate's span, the centres of its strips and fingers, and the gate contacts' band. The
+# offsets are the generator's own with guard 0.
+proc mos {name type w l nf x y} {
+    box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
+    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 0 botc 0
+    lassign [box values] llx lly urx ury
+    set llx [expr {$llx * 0.005}]
+    set lly [expr {$lly * 0.005}]
+    set urx [expr {$urx * 0.005}]
+    set ury [expr {$ury * 0.005}]
+    if {[string match pfet* $type]} {
+        set bottom [expr {$lly + 0.31}]
+        set top [expr {$ury - 0.50}]
+        set pad [list [expr {$top + 0.205}] [expr {$top + 0.435}]]
+    } else {
+        set bottom [expr {$lly + 0.13}]
+        set top [expr {$ury - 0.44}]
+        set pad [list [expr {$top + 0.16}] [expr {$top + 0.39}]]
+    }
+    if {abs($top - $bottom - $w) > 0.01} {
+        error "$name: generator geometry changed (gate $bottom to $top for w = $w)"
+    }
+    set cx [expr {($llx + $urx) / 2.0}]
+    set pitch [expr {$l + 0.29}]
+    set strips {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend strips [expr {$cx + ($i - $nf / 2.0) * $pitch}]
+    }
+    set fingers {}
+    for {set i 0} {$i < $nf} {incr i} {
+        lappend fingers [expr {$cx + ($i - ($nf - 1) / 2.0) * $pitch}]
+    }
+    return [dict create left $llx right $urx bottom $bottom top $top pad $pad \
+        strips $strips fingers $fingers l $l]
+}
+
+# gate contact tied to the strip on its right (diode) or left (dummy)
+proc jog {device finger side} {
+    set fx [lindex [dict get $device fingers] $finger]
+    set half [expr {[dict get $device l] / 2.0 + 0.145}]
+    set top [dict get $device top]
+    set padtop [lindex [dict get $device pad] 1]
+    if {$side eq "right"} {
+        rect metal1 $fx [expr {$top - 0.3}] [expr {$fx + $half + 0.115}] $padtop
+    } else {
+        rect metal1 [expr {$fx - $half - 0.115}] [expr {$top - 0.3}] $fx $padtop
+    }
+}
+
+# metal1 line across the gate contacts of a list of devices
+proc gate_line {devices} {
+    set pad [dict get [lindex $devices 0] pad]
+    set x1 1e9
+    set x2 -1e9
+    foreach device $devices {
+        foreach fx [dict get $device fingers] {
+            set x1 [expr {min($x1, $fx)}]
+            set x2 [expr {max($x2, $fx)}]
+        }
+    }
+    rect metal1 $x1 [lindex $pad 0] $x2 [lindex $pad 1]
+}
+
+# channels of metal2 buses, 0.8 um apart
+set bus_pitch 0.8
+proc channel {name base nets} {
+    global channels bus_pitch
+    set y [expr {$base + 0.5}]
+    foreach net $nets {
+        dict set channels $name $net $y
+        set y [expr {$y + $bus_pitch}]
+    }
+    return [expr {$y - $bus_pitch + 0.5}]
+}
+
+# metal1 stub from a point down (or up) to the net's bus in a channel, with its via
+proc stub {name net x from} {
+    global channels busx
+    set y [dict get $channels $name $net]
+    if {$y < $from} {
+        rect metal1 [expr {$x - 0.115}] [expr {$y - 0.16}] [expr {$x + 0.115}] [expr {$from + 0.3}]
+    } else {
+        rect metal1 [expr {$x - 0.115}] [expr {$from - 0.3}] [expr {$x + 0.115}] [expr {$y + 0.16}]
+    }
+    via1 $x $y
+    lappend busx($name,$net) $x
+}
+
+# each strip of a device to its net's bus
+proc drops {name device nets} {
+    foreach x [dict get $device strips] net $nets {
+        stub $name $net $x [dict get $device bottom]
+    }
+}
+
+# trunk columns on the right of the NMOS rows (13 units and 14 taps), one a net
+set trunk_left [expr {13 * 15.58 + 14 * 1.37 + 2.5}]
+set trunk_pitch 1.2
+set trunk_nets {OUT IBP fa fb o1 dg vbn IBN VDD}
+foreach net $trunk_nets {
+    set trunkx($net) [expr {$trunk_left + [lsearch $trunk_nets $net] * $trunk_pitch}]
+    set trunky($net) {}
+}
+set ring_left -3.0
+
+# metal1 line at y from x to the net's trunk, with its via stack
+proc to_trunk {net x y} {
+    global trunkx trunky
+    rect metal1 $x [expr {$y - 0.115}] $trunkx($net) [expr {$y + 0.115}]
+    via1 $trunkx($net) $y
+    via2 $trunkx($net) $y
+    lappend trunky($net) $y
+}
+
+# buses of a channel: to the trunk, to the ring for VSS, or local
+proc finish {name} {
+    global channels busx trunkx trunky ring_left
+    dict for {net y} [dict get $channels $name] {
+        if {![info exists busx($name,$net)]} continue
+        set xs [lsort -real $busx($name,$net)]
+        set x1 [expr {[lindex $xs 0] - 0.2}]
+        set x2 [expr {[lindex $xs end] + 0.2}]
+        if {$net eq "VSS"} {
+            set x1 $ring_left
+            via1 $ring_left $y
+        } elseif {[info exists trunkx($net)]} {
+            set x2 [expr {$trunkx($net) + 0.2}]
+            via2 $trunkx($net) $y
+            lappend trunky($net) $y
+        }
+        rect metal2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+        set busx($name,$net) [list $x1 $x2]
+    }
+}
+
+# tap strip, vertical, 0.57 um wide, with its metal1 on top
+proc tap {kind x y1 y2} {
+    if {$kind eq "n"} {
+        set diff nsubdiff
+        set contact nsubdiffcont
+    } else {
+        set diff psubdiff
+        set contact psubdiffcont
+    }
+    rect $diff $x $y1 [expr {$x + 0.57}] $y2
+    rect $contact [expr {$x + 0.2}] [expr {$y1 + 0.2}] [expr {$x + 0.37}] [expr {$y2 - 0.2}]
+    rect locali [expr {$x + 0.2}] [expr {$y1 + 0.12}] [expr {$x + 0.37}] [expr {$y2 - 0.12}]
+    rect mcon [expr {$x + 0.2}] [expr {$y1 + 0.2}] [expr {$x + 0.37}] [expr {$y2 - 0.2}]
+    rect metal1 [expr {$x + 0.17}] [expr {$y1 + 0.14}] [expr {$x + 0.4}] [expr {$y2 - 0.14}]
+    return [expr {$x + 0.285}]
+}
+
+# horizontal tap strip for the ring
+proc htap {x1 x2 y} {
+    rect psubdiff $x1 $y $x2 [expr {$y + 0.57}]
+    rect psubdiffcont [expr {$x1 + 0.2}] [expr {$y + 0.2}] [expr {$x2 - 0.2}] [expr {$y + 0.37}]
+    rect locali [expr {$x1 + 0.12}] [expr {$y + 0.2}] [expr {$x2 - 0.12}] [expr {$y + 0.37}]
+    rect mcon [expr {$x1 + 0.2}] [expr {$y + 0.2}] [expr {$x2 - 0.2}] [expr {$y + 0.37}]
+    rect metal1 [expr {$x1 + 0.14}] [expr {$y + 0.17}] [expr {$x2 - 0.14}] [expr {$y + 0.4}]
+}
+
+# Tap strip in a row, 0.4 um clear of its neighbours, returning the next free x. The rows carry
+# these at most 26 um apart because the latch-up rules (LU.2, LU.3) want a tap within 15 um of
+# every diffusion, which the ring alone does not give.
+proc row_tap {kind name net cursor bottom top} {
+    set x [tap $kind [expr {$cursor + 0.4}] $bottom $top]
+    stub $name $net $x $bottom
+    return [expr {$cursor + 1.37}]
+}
+
+set channels [dict create]
+
+# NMOS bias family: two rows of 13 units of 25/15 with a p-tap between units. N is the bias
+# diode, A and B the folding sinks in common centroid about the diode, O the second-stage sink.
+set nmos_rows {
+    {O A B A B O N O B A B A O}
+    {O B A B A O O O A B A B O}
+}
+set nmos_drain {N IBP A fa B fb O OUT}
+set y 0.0
+set row 0
+foreach pattern $nmos_rows {
+    incr row
+    set name A$row
+    set y [channel $name $y {VSS IBP OUT fa fb}]
+    set units {}
+    set column 0
+    set bottom [expr {$y + 0.63}]
+    set cursor 0.0
+    foreach kind $pattern {
+        set cursor [row_tap p $name VSS $cursor $bottom [expr {$bottom + 25.0}]]
+        set unit [mos xnmos_${row}_$column nfet_01v8 25 15 1 $cursor [expr {$y + 0.5}]]
+        set cursor [dict get $unit right]
+        drops $name $unit [list VSS [dict get $nmos_drain $kind]]
+        if {$kind eq "N"} {
+            jog $unit 0 right
+        }
+        lappend units $unit
+        incr column
+    }
+    row_tap p $name VSS $cursor $bottom [expr {$bottom + 25.0}]
+    finish $name
+    set pad [dict get [lindex $units 0] pad]
+    gate_line $units
+    to_trunk IBP [lindex [dict get [lindex $units end] fingers] end] [expr {([lindex $pad 0] + [lindex $pad 1]) / 2.0}]
+    set y [expr {[lindex $pad 1] + 0.5}]
+}
+
+# Cascode bias and folding cascodes, all gates on vbn. xncasc is the diode, xntriode the
+# triode device under it.
+set y [channel B $y {VSS ncasc vbn fa fb o1 dg}]
+set band_b $y
+set gate_top [expr {$y + 0.5 + 5.0}]
+set ncasc [mos xncasc nfet_01v8 5 0.5 1 2.0 [expr {$gate_top - 5.0 - 0.13}]]
+set ntriode [mos xntriode nfet_01v8 1 5 1 5.0 [expr {$gate_top - 1.0 - 0.13}]]
+set cursor [row_tap p B VSS [dict get $ntriode right] [expr {$gate_top - 5.0}] $gate_top]
+set casca [mos xcasca nfet_01v8 5 0.5 2 $cursor [expr {$gate_top - 5.0 - 0.13}]]
+set cascb [mos xcascb nfet_01v8 5 0.5 2 [expr {[dict get $casca right] + 2.0}] [expr {$gate_top - 5.0 - 0.13}]]
+row_tap p B VSS [dict get $cascb right] [expr {$gate_top - 5.0}] $gate_top
+drops B $ncasc {ncasc vbn}
+jog $ncasc 0 right
+drops B $ntriode {VSS ncasc}
+drops B $casca {fa o1 fa}
+drops B $cascb {fb dg fb}
+gate_line [list $ncasc $ntriode $casca $cascb]
+
+# Miller capacitor: four 19 x 19 um MIM units in a row on one metal3 bottom plate (OUT). Their
+# top plates (cz) join on a metal4 strap above the row, clear of the bottom plate's metal4 strips.
+set mim_pitch 23.0
+set mim_x [expr {$trunkx(OUT) - 2.0 - 3 * $mim_pitch - 20.86}]
+set mim_y [expr {$band_b + 1.0}]
+set strap_y [expr {$mim_y + 20.2}]
+foreach unit {1 2 3 4} {
+    set x [expr {$mim_x + ($unit - 1) * $mim_pitch}]
+    box [on_grid $x]um [on_grid $mim_y]um [on_grid $x]um [on_grid $mim_y]um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xmiller$unit w 19 l 19
+    rect metal4 [expr {$x + 9.2}] [expr {$mim_y + 18.5}] [expr {$x + 10.2}] [expr {$strap_y + 0.25}]
+}
+set mim_right [expr {$mim_x + 3 * $mim_pitch + 20.86}]
+rect metal3 $mim_x $mim_y $mim_right [expr {$mim_y + 19.4}]
+set out_y [expr {$mim_y + 9.7}]
+rect metal3 $mim_right [expr {$out_y - 0.5}] [expr {$trunkx(OUT) + 0.25}] [expr {$out_y + 0.5}]
+lappend trunky(OUT) $out_y
+
+# nulling resistor, o1 at the bottom and cz at the top
+set res_x [expr {$mim_x - 6.0}]
+box ${res_x}um [on_grid [expr {$y + 0.5}]]um ${res_x}um [on_grid [expr {$y + 0.5}]]um
+magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 xnull l 4 guard 0
+lassign [box values] llx lly urx ury
+set res_cx [expr {($llx + $urx) * 0.0025}]
+set res_cy [expr {($lly + $ury) * 0.0025}]
+stub B o1 $res_cx [expr {$res_cy - 3.0}]
+finish B
+
+# cz from the resistor's top contact up to metal4 and across to the top plates
+set cz_y [expr {$res_cy + 3.0}]
+via1 $res_cx $cz_y
+via2 $res_cx $cz_y
+via3 $res_cx $cz_y
+rect metal4 [expr {$res_cx - 0.25}] [expr {$cz_y - 0.25}] [expr {$res_cx + 0.25}] [expr {$strap_y + 0.25}]
+rect metal4 [expr {$res_cx - 0.25}] [expr {$strap_y - 0.25}] [expr {$mim_x + 3 * $mim_pitch + 10.2}] [expr {$strap_y + 0.25}]
+set mim_top [expr {$strap_y + 0.25}]
+
+# Load mirror and second stage in one VDD n-well: the lvt load units interdigitated (A is
+# xloada, B the diode xloadb), then xout in eight fingers
+set y [channel C [expr {max($mim_top, [lindex [dict get $cascb pad] 1])} + 0.5] {VDD o1 dg OUT}]
+set bottom [expr {$y + 0.5}]
+set load_top [expr {$bottom + 10.0}]
+set loads {}
+set column 0
+set cursor 0.6
+foreach kind {A B B A A B B A A B B A A B B A} {
+    if {$column % 4 == 0} {
+        set cursor [row_tap n C VDD $cursor $bottom $load_top]
+    }
+    set unit [mos xload$column pfet_01v8_lvt 10 5 1 $cursor [expr {$bottom - 0.31}]]
+    set cursor [expr {[dict get $unit right] + 0.06}]
+    if {$kind eq "A"} {
+        drops C $unit {VDD o1}
+    } else {
+        drops C $unit {VDD dg}
+        jog $unit 0 right
+    }
+    lappend loads $unit
+    incr column
+}
+gate_line $loads
+set cursor [row_tap n C VDD $cursor $bottom $load_top]
+set xout [mos xout pfet_01v8_lvt 14 1 8 $cursor [expr {$bottom - 0.31}]]
+drops C $xout {VDD OUT VDD OUT VDD OUT VDD OUT VDD}
+set pad [dict get $xout pad]
+gate_line [list $xout]
+to_trunk o1 [lindex [dict get $xout fingers] end] [expr {([lindex $pad 0] + [lindex $pad 1]) / 2.0}]
+set cursor [row_tap n C VDD [dict get $xout right] $bottom $load_top]
+rect nwell 0.2 [expr {$bottom - 0.4}] [expr {$cursor + 0.3}] [expr {[dict get $xout top] + 0.8}]
+finish C
+set y [expr {[lindex $pad 1] + 0.5}]
+
+# Input pair: 40 single fingers in ABBA order with a dummy at each end (A is xinp on fa, B xinn
+# on fb), in their own n-well on tail. Beside it the PMOS bias family of 10/1 units in a VDD
+# n-well: T the tail, B the bias diode xpbias, C the cascode-bias copy xpcasc.
+set y [channel D $y {tail fa fb VDD IBN vbn}]
+set row_d [expr {$y + 0.5}]
+set pair_top [expr {$row_d + 20.0}]
+set pair {}
+set pattern [concat tap D [lrepeat 2 A B B A] tap [lrepeat 2 A B B A] tap [lrepeat 2 A B B A] tap \
+    [lrepeat 2 A B B A] tap [lrepeat 2 A B B A] D tap]
+set column 0
+set cursor 0.6
+foreach kind $pattern {
+    if {$kind eq "tap"} {
+        set cursor [row_tap n D tail $cursor $row_d $pair_top]
+        continue
+    }
+    set unit [mos xpair$column pfet_01v8 20 1.5 1 $cursor [expr {$row_d - 0.31}]]
+    set cursor [expr {[dict get $unit right] + 0.06}]
+    switch $kind {
+        A {drops D $unit {tail fa}}
+        B {drops D $unit {tail fb}}
+        D {
+            drops D $unit {tail tail}
+            jog $unit 0 left
+        }
+    }
+    lappend pair [list $kind $unit]
+    incr column
+}
+set pair_well [expr {$cursor + 0.3}]
+rect nwell 0.2 [expr {$row_d - 0.4}] $pair_well [expr {$pair_top + 0.8}]
+
+set bias_left [expr {$pair_well + 3.0}]
+set bias_top [expr {$row_d + 10.0}]
+set bias {}
+set column 0
+set cursor [expr {$bias_left + 0.4}]
+foreach kind [concat tap [lrepeat 6 T] tap [lrepeat 6 T] tap B C C B tap [lrepeat 6 T] tap [lrepeat 6 T] tap] {
+    if {$kind eq "tap"} {
+        set cursor [row_tap n D VDD $cursor $row_d $bias_top]
+        continue
+    }
+    set unit [mos xpmos$column pfet_01v8 10 1 1 $cursor [expr {$row_d - 0.31}]]
+    set cursor [expr {[dict get $unit right] + 0.06}]
+    switch $kind {
+        T {drops D $unit {VDD tail}}
+        C {drops D $unit {VDD vbn}}
+        B {
+            drops D $unit {VDD IBN}
+            jog $unit 0 right
+        }
+    }
+    lappend bias $unit
+    incr column
+}
+gate_line $bias
+rect nwell $bias_left [expr {$row_d - 0.4}] [expr {$cursor + 0.3}] [expr {$bias_top + 0.8}]
+finish D
+
+# input gates up to their buses
+set y [channel E [expr {$pair_top + 1.0}] {INP INN}]
+foreach item $pair {
+    lassign $item kind unit
+    set padtop [lindex [dict get $unit pad] 1]
+    set fx [lindex [dict get $unit fingers] 0]
+    switch $kind {
+        A {stub E INP $fx $padtop}
+        B {stub E INN $fx $padtop}
+    }
+}
+finish E
+
+# trunks
+foreach net $trunk_nets {
+    set ys [lsort -real $trunky($net)]
+    rect metal3 [expr {$trunkx($net) - 0.25}] [expr {[lindex $ys 0] - 0.25}] \
+        [expr {$trunkx($net) + 0.25}] [expr {[lindex $ys end] + 0.25}]
+}
+
+# p-tap ring on VSS
+set ring_right [expr {$trunkx(VDD) + 2.0}]
+set ring_bottom -2.0
+set ring_top [expr {$y + 1.5}]
+tap p [expr {$ring_left - 0.285}] $ring_bottom [expr {$ring_top + 0.57}]
+tap p [expr {$ring_right - 0.285}] $ring_bottom [expr {$ring_top + 0.57}]
+htap [expr {$ring_left - 0.285}] [expr {$ring_right + 0.285}] $ring_bottom
+htap [expr {$ring_left - 0.285}] [expr {$ring_right + 0.285}] $ring_top
+
+# ports, then inner nets for probes
+label_at VSS metal1 $ring_left [expr {$ring_bottom + 5.0}]
+foreach net {OUT IBP IBN VDD fa fb o1 dg vbn} {
+    label_at $net metal3 $trunkx($net) [lindex [lsort -real $trunky($net)] end]
+}
+foreach net {INP INN} {
+    label_at $net metal2 [expr {[lindex $busx(E,$net) 0] + 0.3}] [dict get $channels E $net]
+}
+label_at tail metal2 [expr {[lindex $busx(D,tail) 0] + 0.3}] [dict get $channels D tail]
+label_at ncasc metal2 [expr {[lindex $busx(B,ncasc) 0] + 0.3}] [dict get $channels B ncasc]
+label_at cz metal4 $res_cx $strap_y

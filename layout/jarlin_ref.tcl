@@ -1,0 +1,278 @@
+# Jarlin bias reference: PMOS mirror row, NMOS beta-multiplier row, resistor row
+
+# Coordinates are in um. Metal1 runs vertically on the devices, metal2 tracks run along
+# each row and metal3 trunks on the right join the rows.
+
+proc internal {value} {
+    return [expr {round($value * 200.0)}]
+}
+
+proc set_box {x1 y1 x2 y2} {
+    box [internal $x1]i [internal $y1]i [internal $x2]i [internal $y2]i
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set_box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc via1 {x y} {
+    set_box [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    sky130::via1_draw
+}
+
+proc via2 {x y} {
+    set_box [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    sky130::via2_draw
+}
+
+proc tag {name layer x1 y1 x2 y2} {
+    set_box $x1 $y1 $x2 $y2
+    label $name c $layer
+}
+
+# Place a kit device with its centre at (cx, cy)
+proc put {name device parameters cx cy {rotate 0}} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$device $name {*}$parameters
+    select cell $name
+    if {$rotate} {
+        rotate 90
+    }
+    lassign [select bbox] x1 y1 x2 y2
+    set dx [expr {[internal $cx] - ($x1 + $x2) / 2}]
+    set dy [expr {[internal $cy] - ($y1 + $y2) / 2}]
+    if {$dx > 0} {move e ${dx}i} elseif {$dx < 0} {move w [expr {-$dx}]i}
+    if {$dy > 0} {move n ${dy}i} elseif {$dy < 0} {move s [expr {-$dy}]i}
+    select clear
+}
+
+# Tap strip with contacts and metal1, type p (substrate) or n (n-well)
+proc tap {type x1 y1 x2 y2} {
+    if {$type eq "p"} {
+        set diffusion psd
+        set contact psc
+    } else {
+        set diffusion nsd
+        set contact nsc
+    }
+    rect $diffusion $x1 $y1 $x2 $y2
+    if {$x2 - $x1 > $y2 - $y1} {
+        set inner [list [expr {$x1 + 0.12}] [expr {$y1 + 0.08}] [expr {$x2 - 0.12}] [expr {$y2 - 0.08}]]
+    } else {
+        set inner [list [expr {$x1 + 0.08}] [expr {$y1 + 0.12}] [expr {$x2 - 0.08}] [expr {$y2 - 0.12}]]
+    }
+    rect $contact {*}$inner
+    rect li $x1 $y1 $x2 $y2
+    rect mcon {*}$inner
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
+# Track of one net: remember the x span of its vias
+proc reach {net x} {
+    global span
+    if {[info exists span($net)]} {
+        lassign $span($net) low high
+        set span($net) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        set span($net) [list $x $x]
+    }
+}
+
+proc track {net y} {
+    global span
+    lassign $span($net) low high
+    rect metal2 [expr {$low - 0.3}] [expr {$y - 0.2}] [expr {$high + 0.3}] [expr {$y + 0.2}]
+    unset span($net)
+    return $low
+}
+
+# Row of L = 4 um transistors, each entry {name nf stripe-nets}, stripes on a 4.29 um pitch.
+# gate_gap is the generator's space from the channel to its top gate contact (0.205 um pfet, 0.16 um nfet).
+proc transistor_row {device width row_y gate_gap x0 devices tracks} {
+    global span
+    set pitch 4.29
+    set cursor $x0
+    foreach entry $devices {
+        lassign $entry name nf nets
+        set half [expr {($nf * $pitch + 0.58) / 2.0}]
+        set cx [expr {$cursor + $half}]
+        put $name $device [list w $width l 4 nf $nf guard 0] $cx $row_y
+        for {set i 0} {$i <= $nf} {incr i} {
+            set x [expr {$cx + ($i - $nf / 2.0) * $pitch}]
+            set net [lindex $nets $i]
+            via1 $x [expr {$row_y + [dict get $tracks $net]}]
+            reach $net $x
+        }
+        set cursor [expr {$cx + $half + 1.0}]
+    }
+
+    # one gate bar across the row, over the top gate contacts
+    set top [expr {$row_y + $width / 2.0 + $gate_gap}]
+    set left [expr {$x0 + 0.29 + 0.165}]
+    set right [expr {$cursor - 1.0 - 0.29 - 0.165}]
+    rect metal1 $left $top $right [expr {$top + 0.43}]
+    return [list $cursor [expr {$top + 0.215}]]
+}
+
+# Outline
+set ring_right 96.5
+set ring_top 38.5
+set x0 3.5
+
+set y_res 3.0
+set y_nmos 14.5
+set y_pmos 28.5
+set y_pullup 34.85
+
+# Substrate ring and strips between the rows, all VSS
+tap p 0 0 $ring_right 0.5
+tap p 0 [expr {$ring_top - 0.5}] $ring_right $ring_top
+tap p 0 0 0.5 $ring_top
+tap p [expr {$ring_right - 0.5}] 0 $ring_right $ring_top
+tap p 0 7.5 $ring_right 8.0
+tap p 0 21.0 $ring_right 21.5
+
+# N-well of the PMOS row and the pull-up, with its VDD tap ring
+rect nwell 1.2 22.2 81.3 37.3
+tap n 1.5 22.5 81.0 23.0
+tap n 1.5 36.5 81.0 37.0
+tap n 1.5 22.5 2.0 37.0
+tap n 80.5 22.5 81.0 37.0
+
+# Trunks on the right
+set trunk [dict create pbias 90.0 nbias 91.5 startup_gate 93.0 degen 94.5]
+set trunk_low [dict create]
+set trunk_high [dict create]
+
+proc to_trunk {net y} {
+    global span trunk trunk_low trunk_high
+    set x [dict get $trunk $net]
+    reach $net $x
+    via2 $x $y
+    if {[dict exists $trunk_low $net]} {
+        dict set trunk_low $net [expr {min([dict get $trunk_low $net], $y)}]
+        dict set trunk_high $net [expr {max([dict get $trunk_high $net], $y)}]
+    } else {
+        dict set trunk_low $net $y
+        dict set trunk_high $net $y
+    }
+    track $net $y
+}
+
+# PMOS mirror row: outputs at the ends, mirror split about the diode.
+# The two halves of XPMIRROR (and of XNSENSE below) are parallel, so LVS merges them into the netlist's one device.
+set ptracks [dict create pbias 3.0 nbias 1.5 IBP 0.0 VDD -1.5]
+lassign [transistor_row pfet_01v8 8 $y_pmos 0.205 $x0 {
+    {XPOUT0 4 {VDD IBP VDD IBP VDD}}
+    {XPMIRROR0 2 {VDD nbias VDD}}
+    {XPDIODE 4 {VDD pbias VDD pbias VDD}}
+    {XPMIRROR1 2 {VDD nbias VDD}}
+    {XPOUT1 4 {VDD IBP VDD IBP VDD}}
+} $ptracks] pmos_end pmos_gate
+
+# gate bar to the pbias track at the diode
+set x_stub [expr {($x0 + $pmos_end - 1.0) / 2.0}]
+via1 $x_stub $pmos_gate
+rect metal2 [expr {$x_stub - 0.2}] [expr {$y_pmos + 3.0}] [expr {$x_stub + 0.2}] [expr {$pmos_gate + 0.18}]
+reach VDD 1.75
+via1 1.75 [expr {$y_pmos - 1.5}]
+track VDD [expr {$y_pmos - 1.5}]
+set x [track IBP $y_pmos]
+tag IBP metal2 $x [expr {$y_pmos - 0.2}] [expr {$x + 1.0}] [expr {$y_pmos + 0.2}]
+to_trunk pbias [expr {$y_pmos + 3.0}]
+to_trunk nbias [expr {$y_pmos + 1.5}]
+
+# NMOS row: the diode at the centre of the degeneration, output and sense copies
+set ntracks [dict create nbias 4.0 pbias 2.6 IBN 1.2 startup_gate -0.2 degen -1.6 VSS -3.0]
+lassign [transistor_row nfet_01v8 10 $y_nmos 0.16 $x0 {
+    {XNSENSE0 1 {VSS startup_gate}}
+    {XNDEGEN0 2 {degen pbias degen}}
+    {XNOUT0 2 {VSS IBN VSS}}
+    {XNDEGEN1 2 {degen pbias degen}}
+    {XNDIODE 2 {VSS nbias VSS}}
+    {XNDEGEN2 2 {degen pbias degen}}
+    {XNOUT1 2 {VSS IBN VSS}}
+    {XNDEGEN3 2 {degen pbias degen}}
+    {XNSENSE1 1 {startup_gate VSS}}
+} $ntracks] nmos_end nmos_gate
+
+set x_stub [expr {($x0 + $nmos_end - 1.0) / 2.0}]
+via1 $x_stub $nmos_gate
+rect metal2 [expr {$x_stub - 0.2}] [expr {$y_nmos + 4.0}] [expr {$x_stub + 0.2}] [expr {$nmos_gate + 0.18}]
+reach VSS 0.25
+via1 0.25 [expr {$y_nmos - 3.0}]
+track VSS [expr {$y_nmos - 3.0}]
+set x [track IBN [expr {$y_nmos + 1.2}]]
+tag IBN metal2 $x [expr {$y_nmos + 1.0}] [expr {$x + 1.0}] [expr {$y_nmos + 1.4}]
+to_trunk nbias [expr {$y_nmos + 4.0}]
+to_trunk pbias [expr {$y_nmos + 2.6}]
+to_trunk startup_gate [expr {$y_nmos - 0.2}]
+to_trunk degen [expr {$y_nmos - 1.6}]
+
+# Start-up pull-up in the PMOS well, gate to VSS above, source to the VDD ring
+set x_pullup [expr {$x0 + 10.5}]
+put XPPULLUP pfet_01v8 {w 0.42 l 20 nf 1 guard 0} $x_pullup $y_pullup
+set x_source [expr {$x_pullup - 10.145}]
+set x_drain [expr {$x_pullup + 10.145}]
+rect metal1 1.5 [expr {$y_pullup - 0.2}] [expr {$x_source + 0.115}] [expr {$y_pullup + 0.2}]
+via1 $x_pullup [expr {$y_pullup + 0.53}]
+rect metal2 [expr {$x_pullup - 0.2}] [expr {$y_pullup + 0.35}] [expr {$x_pullup + 0.2}] [expr {$ring_top - 0.25}]
+via1 $x_pullup [expr {$ring_top - 0.25}]
+rect metal1 [expr {$x_drain - 0.115}] [expr {$y_pullup - 0.2}] [expr {$x_drain + 0.6}] [expr {$y_pullup + 0.2}]
+via1 [expr {$x_drain + 0.45}] $y_pullup
+reach startup_gate [expr {$x_drain + 0.45}]
+to_trunk startup_gate $y_pullup
+
+# Resistor row: degeneration resistor, start-up switches around the start-up resistor
+set x_degen [expr {$x0 + 25.58}]
+put XRDEGEN res_high_po_1p41 {l 47 guard 0} $x_degen $y_res 1
+set x_inject0 [expr {$x_degen + 25.58 + 2.0 + 0.79}]
+put XNINJECT0 nfet_01v8 {w 1 l 1 nf 1 guard 0} $x_inject0 $y_res
+set x_startup [expr {$x_inject0 + 0.79 + 1.5 + 12.08}]
+put XRSTARTUP res_high_po_1p41 {l 20 guard 0} $x_startup $y_res 1
+set x_inject1 [expr {$x_startup + 12.08 + 1.5 + 0.79}]
+put XNINJECT1 nfet_01v8 {w 1 l 1 nf 1 guard 0} $x_inject1 $y_res
+
+# degeneration resistor: VSS end to the ring, degen end up to its track
+rect metal1 0 [expr {$y_res - 0.3}] [expr {$x_degen - 24.0}] [expr {$y_res + 0.3}]
+set x_tap [expr {$x_degen + 24.5}]
+rect metal1 [expr {$x_tap - 0.2}] $y_res [expr {$x_tap + 0.2}] [expr {$y_res + 3.6}]
+tag degen metal1 [expr {$x_tap - 0.2}] $y_res [expr {$x_tap + 0.2}] [expr {$y_res + 1.0}]
+via1 $x_tap [expr {$y_res + 3.6}]
+reach degen $x_tap
+to_trunk degen [expr {$y_res + 3.6}]
+
+# first switch: drain to pbias, source to startup_a
+set x_jog [expr {$x_inject0 - 1.645}]
+rect metal1 [expr {$x_jog - 0.2}] [expr {$y_res - 0.2}] [expr {$x_inject0 - 0.645}] [expr {$y_res + 0.2}]
+rect metal1 [expr {$x_jog - 0.2}] [expr {$y_res - 0.2}] [expr {$x_jog + 0.2}] [expr {$y_res + 2.8}]
+via1 $x_jog [expr {$y_res + 2.8}]
+reach pbias $x_jog
+to_trunk pbias [expr {$y_res + 2.8}]
+rect metal1 [expr {$x_inject0 + 0.53}] [expr {$y_res - 0.2}] [expr {$x_startup - 11.0}] [expr {$y_res + 0.2}]
+tag startup_a metal1 [expr {$x_inject0 + 0.8}] [expr {$y_res - 0.2}] [expr {$x_inject0 + 1.2}] [expr {$y_res + 0.2}]
+
+# second switch: drain to startup_b, source down to the ring
+rect metal1 [expr {$x_startup + 11.0}] [expr {$y_res - 0.2}] [expr {$x_inject1 - 0.53}] [expr {$y_res + 0.2}]
+tag startup_b metal1 [expr {$x_inject1 - 1.2}] [expr {$y_res - 0.2}] [expr {$x_inject1 - 0.8}] [expr {$y_res + 0.2}]
+set x_jog [expr {$x_inject1 + 1.645}]
+rect metal1 [expr {$x_inject1 + 0.53}] [expr {$y_res - 0.2}] [expr {$x_jog + 0.2}] [expr {$y_res + 0.2}]
+rect metal1 [expr {$x_jog - 0.2}] 0.25 [expr {$x_jog + 0.2}] [expr {$y_res + 0.2}]
+
+# switch gates to startup_gate
+foreach x [list $x_inject0 $x_inject1] {
+    rect metal1 [expr {$x - 0.2}] [expr {$y_res + 0.66}] [expr {$x + 0.2}] [expr {$y_res + 2.0}]
+    via1 $x [expr {$y_res + 2.0}]
+    reach startup_gate $x
+}
+to_trunk startup_gate [expr {$y_res + 2.0}]
+
+# Trunks
+dict for {net x} $trunk {
+    rect metal3 [expr {$x - 0.2}] [expr {[dict get $trunk_low $net] - 0.25}] [expr {$x + 0.2}] [expr {[dict get $trunk_high $net] + 0.25}]
+}
+
+# Supply ports
+tag VSS metal1 0 0 2.0 0.5
+tag VDD metal1 1.5 22.5 3.0 23.0
