@@ -1,9 +1,10 @@
 Design notes
 ============
 
-These are the failures we met on the way to the first whole circuit, each with its cause and
-fix. Every figure here is from the schematic, either from hand runs of scratch decks while we
-sized a block or from the project's benches through signoff, at the corner named.
+These are the failures we met on the way, each with its cause and fix. Figures from before the
+layouts are from the schematic, either from hand runs of scratch decks while we sized a block or
+from the project's benches through signoff, at the corner named. The layout section says where a
+figure comes from the extracted netlist.
 
 Amplifier
 ---------
@@ -33,6 +34,56 @@ Cascoded load mirror had no room at ff_hot
    drops to a few hundred, and the gain error at 1 kHz is 0.15% at tt and 0.22% at ff_hot,
    inside the 1% limit.
 
+Layout
+------
+
+Magic exits 0 after a script error
+   A Tcl error in a layout script left Magic at its prompt, and in batch it then exited 0 with no
+   GDS or an old one. The driver layout/build.tcl sources the block's script inside a catch and
+   exits 1, and the make rule deletes the GDS first and checks that a new one exists.
+
+A procedure name hid a Magic command
+   The amplifier's script first defined procedures named snap and drop. The kit's generators
+   call Magic's own snap command, so gencell failed with "wrong # args: should be snap value".
+   We renamed them on_grid and stub, and checked every procedure name against Magic's
+   ``info commands``.
+
+The generators want the device's full name
+   ``magic::gencell sky130::pfet_01v8`` stops with "No import routine". The reference's
+   placement procedure adds the sky130_fd_pr__ prefix.
+
+Ports labelled beside their tracks
+   The reference's IBP and IBN labels were placed at the start of the row, next to their metal2
+   tracks rather than on them, so both ports floated and netgen reported unmatched nets. Each
+   port is now labelled on its own track.
+
+Tap distance in long rows
+   Magic's full rules found 117 LU.3 and 56 LU.2 errors in the amplifier: rows 100 um to 220 um
+   long had taps only at their ends and in the ring, and every diffusion needs a tap of its well
+   within 15 um. Tap strips now sit inside every row, at most 26 um apart, each on its row's VSS,
+   VDD or tail bus.
+
+A square Miller capacitor wasted area
+   Four 19 x 19 um MIM units in a 2 x 2 square made a band 41 um tall and a block of
+   38,605 um2. One row of four units brought the amplifier to 33,704 um2. Each unit's generator
+   draws a metal4 strip on its right edge that joins the bottom plate, so the top plates are
+   strapped on metal4 above the row.
+
+What the extraction adds
+   The extracted amplifier carries 1,980 fF of wiring. The folding nodes fa and fb get 299 fF
+   and 282 fF from the long buses and from the single-finger split, which doubles the drain
+   area of the input pair (ad 5.8 um2 a finger against 2.9 um2 in the schematic's nf=20 line).
+   The pair's n-well adds 267 fF from tail to VSS, and the MIM units' metal4 straps add 140 fF
+   from OUT to cz, about 5% of the Miller capacitor. In hand runs of the loop deck (ngspice,
+   extracted amplifier against the schematic one) the phase margin fell by about 0.8 degrees at
+   every corner, to 64.1 degrees at ff_hot.
+
+Loop gain below the plan
+   The amplifier alone has an open-loop gain of 85.5 dB at tt and 80.8 dB at ff_hot
+   (signoff/jarlin_amp.toml, extracted), so the loop gain at 1 kHz is about 900 at tt and 500 at
+   ff_hot, against about 2,400 in the plan. The simple lvt load mirror is the cause (see the
+   amplifier's notes above). The gain rows hold with 0.1% to 0.2% of error.
+
 Benches and measurement
 -----------------------
 
@@ -42,6 +93,32 @@ Mismatch samples failed the alive check of the ac bench
    that the second design review found in the offset bench. The ac and offset benches now count
    a sample alive when the reference current is in its window and OUT is within 200 mV of VREF,
    which still catches an amplifier that is off or at a rail. The other benches keep 15 mV.
+
+Start-up with mismatch read offset as a failure to start
+   The first 50-sample run of the startup bench at tt read 1,200 us, the run's length, for 42
+   samples. Every reference had started (core current near 5 uA, start-up current off), but
+   OUT sat up to 29 mV from VREF + 20 vd, since 0.43 mV of input offset sigma is 8.6 mV at OUT,
+   against the 5 mV settling window. The mismatch row now uses the same deck with a post that
+   settles each ramp on its own final value, and holds that value within the 200 mV alive
+   window and the core current within its window, so a dead or half-started reference still
+   reads the run's length. Then all 50 samples settled, the slowest in 9.9 us
+   (``signoff sim signoff/jarlin.toml startup_mismatch --corner tt --samples 50``, schematic).
+   The startup row at the three corners keeps the stricter window about VREF + 20 vd.
+
+Comparison operators in ngspice control lines
+   In the network's bench, ``>`` inside ``let`` and ``if`` was read as output redirection, and
+   the deck failed with "RHS ... invalid". The bench uses gt, le and and.
+
+Start-up read trapezoidal ringing
+   On the extracted netlist the startup row read 9.9 us at ss_cold while OUT had settled near
+   5 us. The start-up current, read across the start-up resistor, showed 35 nA to 55 nA until
+   t = 10 us, the corner of the 10 us ramp in the same deck, and then exactly zero. With the
+   core near 4 uA that sits just above the 1% criterion. It was ringing of the trapezoidal rule,
+   which the next breakpoint cleared. The old schematic read 9.9 us at tt the same way, and
+   splitting the Miller capacitor happened to remove that ringing at tt, which moved the figure
+   to 3.4 us. The startup deck now integrates with Gear, and the extracted figures are 3.6 us,
+   4.3 us and 3.2 us at tt, ss_cold and ff_hot (``signoff sim`` of the startup bench at each
+   corner, on a copy with Gear, before the deck was changed).
 
 Alive data could not be written from a transient plot
    ngspice refuses wrdata of length-one vectors in a transient plot (different lengths for

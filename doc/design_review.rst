@@ -119,3 +119,48 @@ Second review
      - serious
      - hd3_error_db is defined as abs(model HD3 - transistor HD3).
      - not built yet: the model bench is listed in signoff/pending with this rule.
+
+Review of the layout plan
+-------------------------
+
+Once the first circuit had landed, the Layout section of the plan was read once more, with the
+as-built netlists, benches and sign-off configuration. Each case below was worked through the
+sign-off tool's fault runner and the kit's Magic generator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Once a block is drawn, every row simulates its extraction, so a circuit fault planted in
+       spice/ alone no longer reaches the run. A start-up fault would leave settling near 10 us
+       and go uncaught, and the dead-reference test would fail CI.
+     - serious
+     - A circuit fault edits both views of its block, and for the network the one array table
+       that both the netlist generator and the layout script read. Its build reruns
+       ``make layout``. The dead-reference test simulates the schematic, since it tests the
+       alive check and not the drawing.
+     - tests/test_reference_off.py (with ``--schematic``). The network's netlist and drawing
+       both come from layout/jarlin_rnet.table, the first checked by tests/test_rnet.py and the
+       second by lvs of jarlin_rnet against that netlist. The two circuit faults come with the
+       model and are listed in signoff/pending.
+   * - 12
+     - The extraction renumbers devices, so the headroom bench, which reads
+       ``@m.xdut.xamp.xnbias...[vds]``, would find no device and stop ``make test``.
+     - minor
+     - The headroom test and ``make headroom`` simulate the schematic. The extraction holds
+       capacitance only, so the operating point is the same.
+     - tests/test_headroom.py
+   * - 13
+     - A single 38 x 38 um MIM capacitor is clamped by the kit's generator to 30 x 30 um
+       (1.8 pF against 2.9 pF). LVS fails on area, and a smaller Miller capacitor raises the
+       crossover against the phase margin at ff_hot.
+     - minor
+     - The Miller capacitor is four 19 x 19 um units, written as four instances in the
+       schematic and drawn as four units.
+     - lvs of jarlin_amp (signoff/jarlin_amp.toml); pm row on the extracted netlist.
