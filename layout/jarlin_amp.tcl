@@ -216,6 +216,35 @@ proc row_tap {kind name net cursor bottom top} {
     return [expr {$cursor + 1.37}]
 }
 
+# One row of single-finger PMOS units in an n-well band, left to right. The pattern holds a kind
+# letter a unit or "tap", and kinds gives each letter its drain and source nets and an optional
+# side to jog its first finger. Returns the next free x and the placed {kind unit} pairs.
+proc pmos_row {name prefix type w l tap_net cursor bottom top pattern kinds} {
+    set placed {}
+    set column 0
+    foreach kind $pattern {
+        if {$kind eq "tap"} {
+            set cursor [row_tap n $name $tap_net $cursor $bottom $top]
+            continue
+        }
+        set unit [mos $prefix$column $type $w $l 1 $cursor [expr {$bottom - 0.31}]]
+        set cursor [expr {[dict get $unit right] + 0.06}]
+        lassign [dict get $kinds $kind] nets side
+        drops $name $unit $nets
+        if {$side ne ""} {
+            jog $unit 0 $side
+        }
+        lappend placed [list $kind $unit]
+        incr column
+    }
+    return [list $cursor $placed]
+}
+
+# the units alone of a pmos_row
+proc units_of {placed} {
+    lmap item $placed {lindex $item 1}
+}
+
 set channels [dict create]
 
 # NMOS bias family: two rows of 13 units of 25/15 with a p-tap between units. N is the bias
@@ -314,25 +343,12 @@ set mim_top [expr {$strap_y + 0.25}]
 set y [channel C [expr {max($mim_top, [lindex [dict get $cascb pad] 1])} + 0.5] {VDD o1 dg OUT}]
 set bottom [expr {$y + 0.5}]
 set load_top [expr {$bottom + 10.0}]
-set loads {}
-set column 0
-set cursor 0.6
-foreach kind {A B B A A B B A A B B A A B B A} {
-    if {$column % 4 == 0} {
-        set cursor [row_tap n C VDD $cursor $bottom $load_top]
-    }
-    set unit [mos xload$column pfet_01v8_lvt 10 5 1 $cursor [expr {$bottom - 0.31}]]
-    set cursor [expr {[dict get $unit right] + 0.06}]
-    if {$kind eq "A"} {
-        drops C $unit {VDD o1}
-    } else {
-        drops C $unit {VDD dg}
-        jog $unit 0 right
-    }
-    lappend loads $unit
-    incr column
-}
-gate_line $loads
+set pattern [concat tap A B B A tap A B B A tap A B B A tap A B B A]
+lassign [pmos_row C xload pfet_01v8_lvt 10 5 VDD 0.6 $bottom $load_top $pattern {
+    A {{VDD o1}}
+    B {{VDD dg} right}
+}] cursor loads
+gate_line [units_of $loads]
 set cursor [row_tap n C VDD $cursor $bottom $load_top]
 set xout [mos xout pfet_01v8_lvt 14 1 8 $cursor [expr {$bottom - 0.31}]]
 drops C $xout {VDD OUT VDD OUT VDD OUT VDD OUT VDD}
@@ -350,56 +366,25 @@ set y [expr {[lindex $pad 1] + 0.5}]
 set y [channel D $y {tail fa fb VDD IBN vbn}]
 set row_d [expr {$y + 0.5}]
 set pair_top [expr {$row_d + 20.0}]
-set pair {}
 set pattern [concat tap D [lrepeat 2 A B B A] tap [lrepeat 2 A B B A] tap [lrepeat 2 A B B A] tap \
     [lrepeat 2 A B B A] tap [lrepeat 2 A B B A] D tap]
-set column 0
-set cursor 0.6
-foreach kind $pattern {
-    if {$kind eq "tap"} {
-        set cursor [row_tap n D tail $cursor $row_d $pair_top]
-        continue
-    }
-    set unit [mos xpair$column pfet_01v8 20 1.5 1 $cursor [expr {$row_d - 0.31}]]
-    set cursor [expr {[dict get $unit right] + 0.06}]
-    switch $kind {
-        A {drops D $unit {tail fa}}
-        B {drops D $unit {tail fb}}
-        D {
-            drops D $unit {tail tail}
-            jog $unit 0 left
-        }
-    }
-    lappend pair [list $kind $unit]
-    incr column
-}
+lassign [pmos_row D xpair pfet_01v8 20 1.5 tail 0.6 $row_d $pair_top $pattern {
+    A {{tail fa}}
+    B {{tail fb}}
+    D {{tail tail} left}
+}] cursor pair
 set pair_well [expr {$cursor + 0.3}]
 rect nwell 0.2 [expr {$row_d - 0.4}] $pair_well [expr {$pair_top + 0.8}]
 
 set bias_left [expr {$pair_well + 3.0}]
 set bias_top [expr {$row_d + 10.0}]
-set bias {}
-set column 0
-set cursor [expr {$bias_left + 0.4}]
-foreach kind [concat tap [lrepeat 6 T] tap [lrepeat 6 T] tap B C C B tap [lrepeat 6 T] tap [lrepeat 6 T] tap] {
-    if {$kind eq "tap"} {
-        set cursor [row_tap n D VDD $cursor $row_d $bias_top]
-        continue
-    }
-    set unit [mos xpmos$column pfet_01v8 10 1 1 $cursor [expr {$row_d - 0.31}]]
-    set cursor [expr {[dict get $unit right] + 0.06}]
-    switch $kind {
-        T {drops D $unit {VDD tail}}
-        C {drops D $unit {VDD vbn}}
-        B {
-            drops D $unit {VDD IBN}
-            jog $unit 0 right
-        }
-    }
-    lappend bias $unit
-    incr column
-}
-gate_line $bias
+set pattern [concat tap [lrepeat 6 T] tap [lrepeat 6 T] tap B C C B tap [lrepeat 6 T] tap [lrepeat 6 T] tap]
+lassign [pmos_row D xpmos pfet_01v8 10 1 VDD [expr {$bias_left + 0.4}] $row_d $bias_top $pattern {
+    T {{VDD tail}}
+    C {{VDD vbn}}
+    B {{VDD IBN} right}
+}] cursor bias
+gate_line [units_of $bias]
 rect nwell $bias_left [expr {$row_d - 0.4}] [expr {$cursor + 0.3}] [expr {$bias_top + 0.8}]
 finish D
 

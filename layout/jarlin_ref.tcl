@@ -87,9 +87,10 @@ proc track {net y} {
     return $low
 }
 
-# Row of L = 4 um transistors, each entry {name nf stripe-nets}, stripes on a 4.29 um pitch.
-# gate_gap is the generator's space from the channel to its top gate contact (0.205 um pfet, 0.16 um nfet).
-proc transistor_row {device width row_y gate_gap x0 devices tracks} {
+# Row of L = 4 um transistors, each entry {name nf stripe-nets}, stripes on a 4.29 um pitch, with
+# one gate net. gate_gap is the generator's space from the channel to its top gate contact
+# (0.205 um pfet, 0.16 um nfet). Returns the row's right end.
+proc transistor_row {device width row_y gate_gap x0 devices tracks gate_net} {
     global span
     set pitch 4.29
     set cursor $x0
@@ -112,7 +113,13 @@ proc transistor_row {device width row_y gate_gap x0 devices tracks} {
     set left [expr {$x0 + 0.29 + 0.165}]
     set right [expr {$cursor - 1.0 - 0.29 - 0.165}]
     rect metal1 $left $top $right [expr {$top + 0.43}]
-    return [list $cursor [expr {$top + 0.215}]]
+
+    # gate bar down to its track at the row's centre
+    set gate_y [expr {$top + 0.215}]
+    set x_stub [expr {($x0 + $cursor - 1.0) / 2.0}]
+    via1 $x_stub $gate_y
+    rect metal2 [expr {$x_stub - 0.2}] [expr {$row_y + [dict get $tracks $gate_net]}] [expr {$x_stub + 0.2}] [expr {$gate_y + 0.18}]
+    return $cursor
 }
 
 # Outline
@@ -163,18 +170,14 @@ proc to_trunk {net y} {
 # PMOS mirror row: outputs at the ends, mirror split about the diode.
 # The two halves of XPMIRROR (and of XNSENSE below) are parallel, so LVS merges them into the netlist's one device.
 set ptracks [dict create pbias 3.0 nbias 1.5 IBP 0.0 VDD -1.5]
-lassign [transistor_row pfet_01v8 8 $y_pmos 0.205 $x0 {
+transistor_row pfet_01v8 8 $y_pmos 0.205 $x0 {
     {XPOUT0 4 {VDD IBP VDD IBP VDD}}
     {XPMIRROR0 2 {VDD nbias VDD}}
     {XPDIODE 4 {VDD pbias VDD pbias VDD}}
     {XPMIRROR1 2 {VDD nbias VDD}}
     {XPOUT1 4 {VDD IBP VDD IBP VDD}}
-} $ptracks] pmos_end pmos_gate
+} $ptracks pbias
 
-# gate bar to the pbias track at the diode
-set x_stub [expr {($x0 + $pmos_end - 1.0) / 2.0}]
-via1 $x_stub $pmos_gate
-rect metal2 [expr {$x_stub - 0.2}] [expr {$y_pmos + 3.0}] [expr {$x_stub + 0.2}] [expr {$pmos_gate + 0.18}]
 reach VDD 1.75
 via1 1.75 [expr {$y_pmos - 1.5}]
 track VDD [expr {$y_pmos - 1.5}]
@@ -185,7 +188,7 @@ to_trunk nbias [expr {$y_pmos + 1.5}]
 
 # NMOS row: the diode at the centre of the degeneration, output and sense copies
 set ntracks [dict create nbias 4.0 pbias 2.6 IBN 1.2 startup_gate -0.2 degen -1.6 VSS -3.0]
-lassign [transistor_row nfet_01v8 10 $y_nmos 0.16 $x0 {
+transistor_row nfet_01v8 10 $y_nmos 0.16 $x0 {
     {XNSENSE0 1 {VSS startup_gate}}
     {XNDEGEN0 2 {degen pbias degen}}
     {XNOUT0 2 {VSS IBN VSS}}
@@ -195,11 +198,8 @@ lassign [transistor_row nfet_01v8 10 $y_nmos 0.16 $x0 {
     {XNOUT1 2 {VSS IBN VSS}}
     {XNDEGEN3 2 {degen pbias degen}}
     {XNSENSE1 1 {startup_gate VSS}}
-} $ntracks] nmos_end nmos_gate
+} $ntracks nbias
 
-set x_stub [expr {($x0 + $nmos_end - 1.0) / 2.0}]
-via1 $x_stub $nmos_gate
-rect metal2 [expr {$x_stub - 0.2}] [expr {$y_nmos + 4.0}] [expr {$x_stub + 0.2}] [expr {$nmos_gate + 0.18}]
 reach VSS 0.25
 via1 0.25 [expr {$y_nmos - 3.0}]
 track VSS [expr {$y_nmos - 3.0}]
