@@ -70,11 +70,12 @@ A square Miller capacitor wasted area
    strapped on metal4 above the row.
 
 What the extraction adds
-   The extracted amplifier carries 1,980 fF of wiring. The folding nodes fa and fb get 299 fF
-   and 282 fF from the long buses and from the single-finger split, which doubles the drain
-   area of the input pair (ad 5.8 um2 a finger against 2.9 um2 in the schematic's nf=20 line).
-   The pair's n-well adds 267 fF from tail to VSS, and the MIM units' metal4 straps add 140 fF
-   from OUT to cz, about 5% of the Miller capacitor. In hand runs of the loop deck (ngspice,
+   The extracted amplifier carries 1,971 fF of wiring (``signoff extract signoff/jarlin_amp.toml
+   jarlin_amp`` on the committed script). The folding nodes fa and fb get 297 fF and 279 fF from
+   the long buses and from the single-finger split, which doubles the drain area of the input
+   pair (ad 5.8 um2 a finger against 2.9 um2 in the schematic's nf=20 line). The pair's n-well
+   adds 267 fF from tail to VSS, and the MIM units' metal4 straps add 136 fF from OUT to cz,
+   about 5% of the Miller capacitor. In hand runs of the loop deck (ngspice,
    extracted amplifier against the schematic one) the phase margin fell by about 0.8 degrees at
    every corner, to 64.1 degrees at ff_hot.
 
