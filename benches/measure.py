@@ -289,6 +289,20 @@ def tian_loop_gain(v_vi, i_vi, v_ii, i_ii):
     return d / (1 - d)
 
 
+def loop_gain(folder):
+    """Frequency and complex loop gain of the loop deck's two probe runs, once the circuit is alive."""
+    check_alive(folder)
+    frequency, v_amp_vi, v_out_vi, i_probe_vi, v_amp_ii, v_out_ii, i_probe_ii = read_vectors(
+        folder, "loop.txt", "frequency", "v_amp_vi", "v_out_vi", "i_probe_vi", "v_amp_ii", "v_out_ii", "i_probe_ii")
+    require_increasing("loop.txt", "frequency", frequency)
+    require_complex("loop.txt", v_amp_vi=v_amp_vi, v_out_vi=v_out_vi, i_probe_vi=i_probe_vi,
+                    v_amp_ii=v_amp_ii, v_out_ii=v_out_ii, i_probe_ii=i_probe_ii)
+    # A reversed or misplaced probe source shows here
+    if np.max(np.abs(v_amp_vi - v_out_vi - 1)) > PROBE_TOLERANCE or np.max(np.abs(v_amp_ii - v_out_ii)) > PROBE_TOLERANCE:
+        raise BadRun("loop.txt does not show a 1 V probe from amp_out to out and a shorted one in the current run.")
+    return frequency, tian_loop_gain(v_amp_vi, i_probe_vi, v_amp_ii, i_probe_ii)
+
+
 def loop(folder):
     """Phase margin and crossover of the amplifier's loop, broken at its output.
 
@@ -315,17 +329,7 @@ def loop(folder):
     Here ac1 must be the run's first ac plot. The sweep must start where the loop gain is
     still flat, so that the phase is unwrapped from near zero.
     """
-    check_alive(folder)
-    frequency, v_amp_vi, v_out_vi, i_probe_vi, v_amp_ii, v_out_ii, i_probe_ii = read_vectors(
-        folder, "loop.txt", "frequency", "v_amp_vi", "v_out_vi", "i_probe_vi", "v_amp_ii", "v_out_ii", "i_probe_ii")
-    require_increasing("loop.txt", "frequency", frequency)
-    require_complex("loop.txt", v_amp_vi=v_amp_vi, v_out_vi=v_out_vi, i_probe_vi=i_probe_vi,
-                    v_amp_ii=v_amp_ii, v_out_ii=v_out_ii, i_probe_ii=i_probe_ii)
-    # A reversed or misplaced probe source shows here
-    if np.max(np.abs(v_amp_vi - v_out_vi - 1)) > PROBE_TOLERANCE or np.max(np.abs(v_amp_ii - v_out_ii)) > PROBE_TOLERANCE:
-        raise BadRun("loop.txt does not show a 1 V probe from amp_out to out and a shorted one in the current run.")
-
-    gain = tian_loop_gain(v_amp_vi, i_probe_vi, v_amp_ii, i_probe_ii)
+    frequency, gain = loop_gain(folder)
     magnitude_db = 20 * np.log10(np.abs(gain))
     phase_deg = np.degrees(np.unwrap(np.angle(gain)))
     if magnitude_db[0] <= 0:

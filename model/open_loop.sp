@@ -1,0 +1,33 @@
+* Jarlin model: output impedance with the global loop open and the Miller loop closed
+* A huge inductor closes the feedback network at DC only and a huge capacitor grounds INN
+* above a few hertz, so the first stage sees no signal and the current injected at OUT meets
+* only the second stage, its Miller capacitor, the network and the load.
+xref vdd 0 ibp ibn jarlin_ref
+xamp vdd 0 p inn out ibp ibn jarlin_amp
+xrnet vinp vinn vref p n out 0 jarlin_rnet
+lfeedback n inn 1g
+cground inn 0 1
+
+vsupply vdd 0 {vdd}
+vref vref 0 {vref}
+vinp vinp 0 42.5m
+vinn vinn 0 42.5m
+
+* ADC load
+rload out 0 10k
+cload out 0 10p
+
+iinject 0 out dc 0 ac 1
+
+.control
+op
+let out_error_mv = 1000*(v(out) - v(vref))
+echo "out_error_mv" > open_loop_bias.txt
+echo "$&out_error_mv" >> open_loop_bias.txt
+ac dec 50 100 10meg
+set wr_singlescale
+set wr_vecnames
+let z_out = v(out)
+wrdata open_loop.txt z_out
+.endc
+.end
