@@ -9,7 +9,7 @@ CROSSING_RUNS := jarlin.transfer jarlin.startup jarlin.loop jarlin.headroom jarl
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all transfer test signoff headroom rnet layout crossings clean FORCE
+.PHONY: all transfer test signoff headroom rnet layout crossings plots clean FORCE
 
 all: transfer
 
@@ -21,6 +21,10 @@ test:
 
 signoff: layout
 	signoff run $(CONFIG)
+
+# datasheet plots from the run folders of the last make signoff, which must include the model bench
+plots:
+	python3 scripts/plot_datasheet.py
 
 headroom:
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) headroom --corner $$corner --schematic || exit 1; done

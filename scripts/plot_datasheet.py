@@ -1,0 +1,353 @@
+#!/usr/bin/env python3
+"""Draw the datasheet's plots from the run folders of a sign-off run."""
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+from measure import (GAIN, HD3_FREQUENCY_HZ, STARTUP_FILES, BadRun, loop,  # noqa: E402
+                     read_vectors, require_complex, require_increasing, tian_loop_gain)
+
+DEFAULT_ROOT = ROOT / "build/signoff/jarlin"
+DEFAULT_OUT = ROOT / "doc/figures"
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
+RAMPS = ("10 us ramp", "1 ms ramp", "step at t = 0")
+
+NOISE_LIMIT_NV = 25.0
+NOISE_FREQUENCY_HZ = 10e3
+NOISE_KINDS = ("thermal", "flicker", "resistor")
+NOISE_COLOURS = {"thermal": "tab:orange", "flicker": "tab:purple", "resistor": "tab:green"}
+
+HD3_LIMIT_DBC = -60.0
+HD3_STRETCH_DBC = -70.0
+HD3_SWING_VPP = 0.8
+
+# signoff keeps what a command bench prints in command.log, and a run.log is read as well
+MODEL_LOGS = ("command.log", "run.log")
+TRANSISTOR_HD3 = re.compile(r"(?m)^\s*hd3_transistor_dbc\s*=\s*(\S+)\s*$")
+
+MAX_PNG_BYTES = 150_000
+
+PLOTS = ("gain", "noise", "loop", "startup", "hd3")
+
+
+# Run folders
+
+def bench_root(roots, bench):
+    """The one root under which the bench ran."""
+    found = [root for root in roots if (root / "spec" / bench).is_dir()]
+    if not found:
+        raise BadRun(f"No run of the {bench} bench under {', '.join(str(root) for root in roots)}.")
+    if len(found) > 1:
+        raise BadRun(f"The {bench} bench ran under both {found[0]} and {found[1]}, so give only one of them.")
+    return found[0]
+
+
+def run_folder(roots, bench, corner):
+    folder = bench_root(roots, bench) / "spec" / bench / corner
+    if not folder.is_dir():
+        raise BadRun(f"{folder} is missing, so the {bench} bench has not run at {corner}.")
+    return folder
+
+
+def vectors(folder, file_name, *names):
+    try:
+        return read_vectors(folder, file_name, *names)
+    except BadRun as reason:
+        raise BadRun(f"{folder}: {reason}") from None
+
+
+def rising(folder, file_name, name, values):
+    try:
+        require_increasing(file_name, name, values)
+    except BadRun as reason:
+        raise BadRun(f"{folder}: {reason}") from None
+
+
+# Bench readers
+
+def read_ac(folder):
+    """Frequency and the complex closed-loop gain OUT/vd."""
+    frequency, out, vd = vectors(folder, "ac.txt", "frequency", "out", "vd")
+    rising(folder, "ac.txt", "frequency", frequency)
+    try:
+        require_complex("ac.txt", out=out, vd=vd)
+    except BadRun as reason:
+        raise BadRun(f"{folder}: {reason}") from None
+    if np.any(vd == 0):
+        raise BadRun(f"{folder}: ac.txt has a zero vd, so the gain is undefined there.")
+    return frequency, out / vd
+
+
+def read_noise(folder):
+    """Frequency and the input-referred noise density in V/rtHz."""
+    frequency, density = vectors(folder, "noise.txt", "frequency", "inoise_spectrum")
+    rising(folder, "noise.txt", "frequency", frequency)
+    if np.any(density <= 0):
+        raise BadRun(f"{folder}: noise.txt holds a density that is not positive.")
+    return frequency, density
+
+
+def read_loop(folder):
+    """Frequency, the complex loop gain, and the phase margin and crossover that measure.py finds."""
+    names = ("frequency", "v_amp_vi", "i_probe_vi", "v_amp_ii", "i_probe_ii")
+    frequency, v_amp_vi, i_probe_vi, v_amp_ii, i_probe_ii = vectors(folder, "loop.txt", *names)
+    try:
+        figures = loop(folder)
+    except BadRun as reason:
+        raise BadRun(f"{folder}: {reason}") from None
+    return frequency, tian_loop_gain(v_amp_vi, i_probe_vi, v_amp_ii, i_probe_ii), figures
+
+
+def read_startup(folder):
+    """Time, OUT and its target VREF + 20 vd of each of the three ramps."""
+    ramps = []
+    for file_name in STARTUP_FILES:
+        time, out, vref, vd = vectors(folder, file_name, "time", "out", "vref", "vd")
+        rising(folder, file_name, "time", time)
+        ramps.append((time, out, vref + GAIN * vd))
+    return ramps
+
+
+# Model readers
+
+def table_rows(path, header):
+    """Word rows under the header line. Lines that begin with # are comments."""
+    if not path.is_file():
+        raise BadRun(f"{path} is missing.")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines()
+             if line.strip() and not line.lstrip().startswith("#")]
+    if not lines or lines[0] != header.split():
+        raise BadRun(f"{path} does not begin with the header '{header}'.")
+    rows = lines[1:]
+    if not rows:
+        raise BadRun(f"{path} has a header but no rows.")
+    for row in rows:
+        if len(row) != len(lines[0]):
+            raise BadRun(f"{path} is garbled: the row '{' '.join(row)}' does not have {len(lines[0])} columns.")
+    return rows
+
+
+def number(path, word):
+    try:
+        value = float(word)
+    except ValueError:
+        raise BadRun(f"{path} is garbled: '{word}' is not a number.") from None
+    if not math.isfinite(value):
+        raise BadRun(f"{path} holds '{word}', which is not a finite number.")
+    return value
+
+
+def read_curve(path, header):
+    """The two numeric columns of a model record, the first rising."""
+    rows = table_rows(path, header)
+    table = np.array([[number(path, word) for word in row] for row in rows])
+    if len(table) < 2 or np.any(np.diff(table[:, 0]) <= 0):
+        raise BadRun(f"{path} does not have a rising {header.split()[0]} column of two rows or more.")
+    return table[:, 0], table[:, 1]
+
+
+def read_noise_shares(path):
+    """(device, kind, input-referred nV/rtHz) of each contributor at 10 kHz."""
+    shares = []
+    for device, kind, value in table_rows(path, "device kind en_nv"):
+        if kind not in NOISE_KINDS:
+            raise BadRun(f"{path} gives {device} the kind '{kind}', which is not one of {', '.join(NOISE_KINDS)}.")
+        share = number(path, value)
+        if share < 0:
+            raise BadRun(f"{path} gives {device} a negative share.")
+        if any((device, kind) == (other, other_kind) for other, other_kind, _ in shares):
+            raise BadRun(f"{path} lists the {kind} noise of {device} twice.")
+        shares.append((device, kind, share))
+    return shares
+
+
+def read_transistor_hd3(folder):
+    """The transistor HD3 that the model bench prints, in dBc."""
+    values = []
+    for name in MODEL_LOGS:
+        path = folder / name
+        if path.is_file():
+            values += TRANSISTOR_HD3.findall(path.read_text(errors="replace"))
+    if not values:
+        raise BadRun(f"{folder}: neither {' nor '.join(MODEL_LOGS)} holds a line 'hd3_transistor_dbc = N'.")
+    if len(set(values)) > 1:
+        raise BadRun(f"{folder}: the model bench printed hd3_transistor_dbc {len(values)} times with different values.")
+    return number(folder / MODEL_LOGS[0], values[0])
+
+
+# Plots
+
+def save(figure, path, source):
+    figure.savefig(path, dpi=100, metadata={"Description": f"Made by scripts/plot_datasheet.py from {source}"})
+    size = path.stat().st_size
+    if size > MAX_PNG_BYTES:
+        raise BadRun(f"{path} is {size} bytes, over the datasheet's {MAX_PNG_BYTES} bytes.")
+    print(f"{path} ({size // 1000} kB)")
+
+
+def plot_gain(plt, roots, out):
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), layout="constrained")
+    for corner in CORNERS:
+        frequency, gain = read_ac(run_folder(roots, "ac", corner))
+        axes.semilogx(frequency, 20 * np.log10(np.abs(gain)), color=COLOURS[corner], label=corner)
+    axes.axvline(1e3, color="grey", linestyle=":", linewidth=1)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("|OUT / (VINP - VINN)| (dB)")
+    axes.set_title("Closed-loop gain, extracted")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend()
+    save(figure, out / "closed_loop_gain.png", "ac.txt of the ac bench at tt, ss_cold and ff_hot")
+    plt.close(figure)
+
+
+def plot_noise(plt, roots, model, out):
+    from matplotlib.patches import Patch
+    from matplotlib.ticker import ScalarFormatter
+
+    frequency, density = read_noise(run_folder(roots, "noise", "tt"))
+    shares = read_noise_shares(model / "model_noise.txt")
+
+    figure, (left, right) = plt.subplots(1, 2, figsize=(9.6, 3.8), layout="constrained",
+                                         gridspec_kw={"width_ratios": (3, 2)})
+    left.loglog(frequency, density * 1e9, color="black")
+    left.axhline(NOISE_LIMIT_NV, color="tab:red", linestyle="--", linewidth=1, label="limit at 10 kHz")
+    left.axvline(NOISE_FREQUENCY_HZ, color="grey", linestyle=":", linewidth=1)
+    left.set_xlabel("Frequency (Hz)")
+    left.set_ylabel("Input noise (nV/rtHz)")
+    left.set_title("Input-referred noise at tt, extracted")
+    left.yaxis.set_major_formatter(ScalarFormatter())
+    left.yaxis.set_minor_formatter(ScalarFormatter())
+    left.grid(True, which="both", alpha=0.3)
+    left.legend()
+
+    shares.sort(key=lambda share: share[2])
+    positions = np.arange(len(shares))
+    right.barh(positions, [share for _, _, share in shares], color=[NOISE_COLOURS[kind] for _, kind, _ in shares])
+    right.set_yticks(positions, [f"{device} {kind}" for device, kind, _ in shares], fontsize=8)
+    total = math.sqrt(sum(share ** 2 for _, _, share in shares))
+    right.set_xlabel("Share at 10 kHz (nV/rtHz)")
+    right.set_title(f"Model shares, root sum {total:.1f} nV/rtHz", fontsize=10)
+    right.grid(True, axis="x", alpha=0.3)
+    right.legend(handles=[Patch(color=NOISE_COLOURS[kind], label=kind) for kind in NOISE_KINDS], fontsize=8, loc="lower right")
+    save(figure, out / "input_noise.png", "noise.txt of the noise bench at tt and model_noise.txt of the model bench")
+    plt.close(figure)
+
+
+def plot_loop(plt, roots, out):
+    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True, layout="constrained")
+    for corner in CORNERS:
+        frequency, gain, figures = read_loop(run_folder(roots, "loop", corner))
+        label = f"{corner}, {figures['pm_deg']:.1f} deg at {figures['crossover_mhz']:.2f} MHz"
+        magnitude.semilogx(frequency, 20 * np.log10(np.abs(gain)), color=COLOURS[corner], label=label)
+        phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))), color=COLOURS[corner])
+        phase.plot(figures["crossover_mhz"] * 1e6, figures["pm_deg"] - 180, "o", color=COLOURS[corner])
+    magnitude.axhline(0, color="grey", linewidth=1)
+    magnitude.set_ylabel("Loop gain (dB)")
+    magnitude.set_title("Loop gain at OUT with feedback network and load, extracted")
+    magnitude.legend(title="phase margin", fontsize=8)
+    phase.axhline(-180, color="grey", linewidth=1)
+    phase.set_ylim(-270, 10)
+    phase.set_ylabel("Phase (deg)")
+    phase.set_xlabel("Frequency (Hz)")
+    for axes in (magnitude, phase):
+        axes.grid(True, which="both", alpha=0.3)
+    save(figure, out / "loop_gain.png", "loop.txt of the loop bench at tt, ss_cold and ff_hot")
+    plt.close(figure)
+
+
+def plot_startup(plt, roots, out):
+    ramps = read_startup(run_folder(roots, "startup", "tt"))
+
+    # The 1 ms ramp hides the fast ramps on a linear axis, so the left panel shows the first 30 us
+    figure, (early, whole) = plt.subplots(1, 2, figsize=(9.6, 3.6), sharey=True, layout="constrained")
+    for (time, out_v, target), name, colour in zip(ramps, RAMPS, ("tab:blue", "tab:green", "black")):
+        early.plot(time * 1e6, out_v, color=colour, label=name)
+        whole.plot(time * 1e3, out_v, color=colour, label=name)
+    target = ramps[0][2]
+    early.plot(ramps[0][0] * 1e6, target, color="grey", linestyle="--", linewidth=1, label="VREF + 20 vd")
+    whole.plot(ramps[0][0] * 1e3, target, color="grey", linestyle="--", linewidth=1)
+    early.set_xlim(0, 30)
+    early.set_xlabel("Time (us)")
+    whole.set_xlabel("Time (ms)")
+    early.set_ylabel("OUT (V)")
+    early.set_title("Start-up at tt, first 30 us")
+    whole.set_title("Start-up at tt, whole run")
+    early.legend(fontsize=8)
+    for axes in (early, whole):
+        axes.grid(True, alpha=0.3)
+    save(figure, out / "startup.png", "startup_1.txt to startup_3.txt of the startup bench at tt")
+    plt.close(figure)
+
+
+def plot_hd3(plt, model, out):
+    swing, swing_dbc = read_curve(model / "hd3_swing.txt", "vpp hd3_dbc")
+    frequency, frequency_dbc = read_curve(model / "hd3_frequency.txt", "frequency hd3_dbc")
+    transistor_dbc = read_transistor_hd3(model)
+
+    figure, (left, right) = plt.subplots(1, 2, figsize=(9.6, 3.6), sharey=True, layout="constrained")
+    left.plot(swing, swing_dbc, color="black", marker=".", label="model, 50 kHz")
+    left.plot(HD3_SWING_VPP, transistor_dbc, "o", color="tab:red", label="transistors")
+    left.set_xlabel("Output swing (Vpp)")
+    left.set_ylabel("HD3 (dBc)")
+    right.semilogx(frequency, frequency_dbc, color="black", marker=".", label="model, 0.8 Vpp")
+    right.plot(HD3_FREQUENCY_HZ, transistor_dbc, "o", color="tab:red", label="transistors")
+    right.set_xlabel("Frequency (Hz)")
+    for axes in (left, right):
+        axes.axhline(HD3_LIMIT_DBC, color="tab:red", linestyle="--", linewidth=1, label="limit")
+        axes.axhline(HD3_STRETCH_DBC, color="tab:orange", linestyle=":", linewidth=1, label="stretch goal")
+        axes.grid(True, which="both", alpha=0.3)
+        axes.legend(fontsize=8)
+    left.set_title("HD3 against swing at 50 kHz, tt")
+    right.set_title("HD3 against frequency at 0.8 Vpp, tt")
+    save(figure, out / "hd3.png", "hd3_swing.txt, hd3_frequency.txt and the transistor HD3 of the model bench")
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("roots", nargs="*", type=Path, default=[DEFAULT_ROOT],
+                        help="output folders of signoff run or signoff sim, each holding spec/BENCH/CORNER "
+                             f"(default {DEFAULT_ROOT.relative_to(ROOT)})")
+    parser.add_argument("--model", type=Path, help="the model bench's run folder (default spec/model/tt under the roots)")
+    parser.add_argument("--out", type=Path, default=DEFAULT_OUT, help="folder for the PNG files")
+    parser.add_argument("--only", nargs="+", choices=PLOTS, default=PLOTS, help="these plots alone")
+    arguments = parser.parse_args(argv)
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    roots, out = arguments.roots, arguments.out
+    try:
+        model = None
+        if {"noise", "hd3"} & set(arguments.only):
+            model = arguments.model or run_folder(roots, "model", "tt")
+        out.mkdir(parents=True, exist_ok=True)
+        if "gain" in arguments.only:
+            plot_gain(plt, roots, out)
+        if "noise" in arguments.only:
+            plot_noise(plt, roots, model, out)
+        if "loop" in arguments.only:
+            plot_loop(plt, roots, out)
+        if "startup" in arguments.only:
+            plot_startup(plt, roots, out)
+        if "hd3" in arguments.only:
+            plot_hd3(plt, model, out)
+    except BadRun as reason:
+        print(f"plot_datasheet.py: {reason}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -56,7 +56,7 @@ The pictures in doc/figures/ are drawn from the built GDS by scripts/plot_layout
 
 ## Getting started
 
-The project needs ngspice, Magic, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off tool of this design flow. The layout pictures need the klayout Python module, which `$PYTHON_EXE` has. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails is listed in `signoff/pending`.
+The project needs ngspice, Magic, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off tool of this design flow. The layout pictures need the klayout Python module, which `$PYTHON_EXE` has, and the datasheet plots need matplotlib (`python3 -m pip install matplotlib`), which CI does not install. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails is listed in `signoff/pending`.
 
 On a fresh machine, these two commands do all the set-up and then run the main job (the transfer bench at tt, printing its error) and the tests:
 
@@ -65,7 +65,7 @@ python3 -m pip install numpy scipy pytest && make
 python3 -m pip install numpy scipy pytest && make test
 ```
 
-Other targets are `make layout` (draws the three blocks in batch Magic into build/layout/), `make signoff` (the whole sign-off run), `make headroom` (VDS - VDsat of every saturated device at the three corners, on the schematic), `make rnet` (types out the resistor network from its table) and `make -j6 crossings` (the crossing corners, outside CI). CI runs `.ci/run`, which installs what it uses, builds the network and the layouts from source, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints the open items.
+Other targets are `make layout` (draws the three blocks in batch Magic into build/layout/), `make signoff` (the whole sign-off run), `make headroom` (VDS - VDsat of every saturated device at the three corners, on the schematic), `make rnet` (types out the resistor network from its table), `make plots` (the datasheet plots in doc/figures/ from the run folders of the last `make signoff`) and `make -j6 crossings` (the crossing corners, outside CI). CI runs `.ci/run`, which installs what it uses, builds the network and the layouts from source, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints the open items.
 
 ## Layout of the repository
 
@@ -76,6 +76,6 @@ Other targets are `make layout` (draws the three blocks in batch Magic into buil
 | benches/ | ngspice decks, one a bench except idle.sp, which serves both the offset and the supply bench, and startup.sp, which serves the startup bench and its mismatch form, and measure.py, which turns each run's data into its figures |
 | signoff/ | the sign-off configuration of the whole circuit and one of each drawn block, the locked limits and the pending list |
 | crossings/ | the crossing corners and the configurations that run the benches there |
-| scripts/ | the network generator and the layout pictures |
-| tests/ | pytest tests of the measurement code, the generator, the headroom and the dead-reference case; tests/cases holds their inputs and tests/faults the planted layout faults |
+| scripts/ | the network generator, the layout pictures and the datasheet plots |
+| tests/ | pytest tests of the measurement code, the generator, the headroom, the dead-reference case and the readers of the datasheet plots; tests/cases holds their inputs and tests/faults the planted layout faults |
 | doc/ | design review, design notes, crossings and the layout pictures |
