@@ -1,0 +1,406 @@
+Jarlin datasheet
+================
+
+Jarlin is a low-side battery-current sense amplifier for a SKY130 power-management chip. It
+amplifies the voltage across a ground-side shunt by a fixed 20 V/V and centres the output on a
+0.9 V reference, so the fuel-gauge ADC sees 0.5 V to 1.3 V for a shunt voltage of -20 mV to
++20 mV. In the linear range OUT = VREF + 20 (VINP - VINN).
+
+The circuit is a four-resistor difference network around a two-stage operational amplifier. The
+first stage is a PMOS-input folded cascode, because both inputs sit only 20 mV to 65 mV above
+ground. The second stage is a PMOS common-source stage with an NMOS current sink, compensated by
+a Miller capacitor with a nulling resistor. We set the second stage's bias and drain headroom by
+the moderate-inversion analysis of Filanovsky, Oliveira and Tchamov, "Using Modified Bessel
+Functions For Analysis of Nonlinear Effects In a MOS Transistor Operating in Moderate Inversion"
+(Sections V and VI), which this datasheet calls the Bessel paper. A self-biased beta-multiplier
+reference with start-up feeds every bias current. There is no logic and no clock.
+
+::
+
+                  jarlin_rnet                          jarlin_amp
+             +--------------------------+          +------------------+
+   VINN -----| R1a --+------------> N   |--------->| INN              |
+             |       +-- R2a --<-- OUT  |<---+-----| OUT              |
+   VINP -----| R1b --+------------> P   |----|---->| INP              |
+   VREF -----| R2b --+                  |    |     |    IBP    IBN    |
+             +--------------------------+    |     +-----^------^-----+
+                                             |           |      |
+                                             |     +-----+------+-----+
+                                             |     |    jarlin_ref    |
+                                             |     +------------------+
+                                             +----> OUT: ADC, 10 kOhm || 10 pF to VSS
+
+The three blocks are drawn in Magic from the kit's device generators. Every electrical figure
+marked extracted below comes from their extracted netlists (capacitance only), with the top
+level's three nets between blocks as ideal wires.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 20 58
+
+   * - Pin
+     - Direction
+     - Range
+     - Function
+   * - VDD
+     - supply
+     - 1.71 V to 1.98 V
+     - Single supply.
+   * - VSS
+     - ground
+     - 0 V
+     - Ground and substrate of every block.
+   * - VINP
+     - input
+     - 20 mV to 65 mV
+     - Non-inverting shunt input, through R1b (2.5 kOhm) and R2b (50 kOhm) to VREF.
+   * - VINN
+     - input
+     - 20 mV to 65 mV
+     - Inverting shunt input, through R1a (2.5 kOhm) to the amplifier input N, which the loop
+       holds at P.
+   * - VREF
+     - input
+     - 0.9 V
+     - Output reference from the bench. It sources the current of R1b and R2b, about 16 uA
+       ((VREF - VINP)/52.5 kOhm at VINP = 42.5 mV).
+   * - OUT
+     - output
+     - 0.5 V to 1.3 V
+     - Drives the ADC and the feedback network.
+
+The resistor values come from the network's netlist (spice/jarlin_rnet.spice), where each R1 is
+four 10 kOhm res_high_po units in parallel and each R2 five in series.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Condition
+     - Range
+     - Source
+   * - Supply VDD
+     - 1.71 V to 1.98 V
+     - specification
+   * - Temperature
+     - -40 C to 85 C
+     - specification
+   * - Reference VREF
+     - 0.9 V from the bench, through 10 Ohm in every testbench
+     - specification and benches/harness.inc
+   * - Inputs VINP and VINN
+     - 20 mV to 65 mV each, each driven through 1 Ohm in every testbench
+     - specification and benches/harness.inc
+   * - Shunt voltage VINP - VINN
+     - -20 mV to +20 mV
+     - specification (20 V/V into 0.5 V to 1.3 V)
+   * - Load on OUT
+     - 10 kOhm in parallel with 10 pF, to VSS
+     - specification
+
+The sign-off corners come from the specification's limits (signoff/jarlin.limits.toml). Slow
+and cold at the lowest supply is the headroom corner, and fast and hot at the highest supply is
+the current and leakage corner. The crossings of the ranges the other way round are in
+Crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.71 V
+     - -40 C
+     - high
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 85 C
+     - low
+
+Electrical characteristics
+--------------------------
+
+The values wait for the final sign-off run on the committed sources, which fills them in. The
+view says which netlist made each figure: extracted (the drawn blocks' extraction), schematic
+(the hand-written SPICE) or model (the Python model, fitted from block simulations at the same
+corner). The limits are the specification's. A row that the specification sets at the typical
+corner alone reads "not run" at the other two.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 24 12 9 9 9 10
+
+   * - Parameter
+     - Conditions
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - View
+   * - Closed-loop gain
+     - 1 kHz, ac bench
+     - 19.8 V/V to 20.2 V/V
+     - pending
+     - pending
+     - pending
+     - extracted
+   * - Closed-loop gain with mismatch
+     - 1 kHz, mean minus and plus three sigma of 50 samples
+     - 19.8 V/V to 20.2 V/V
+     - pending
+     - not run
+     - not run
+     - extracted
+   * - Transfer error
+     - worst abs(OUT - VREF - 20 vd), shunt -20 mV to +20 mV at common modes 30 mV and 55 mV
+     - at most 15 mV
+     - pending
+     - pending
+     - pending
+     - extracted
+   * - Input noise density
+     - 10 kHz, feedback network included, .noise
+     - at most 25 nV/rtHz
+     - pending
+     - not run
+     - not run
+     - extracted
+   * - HD3
+     - 50 kHz, 40 mVpp differential in, 0.8 Vpp out
+     - at most -60 dBc
+     - pending
+     - pending
+     - pending
+     - extracted
+   * - HD3, stretch goal
+     - as above
+     - at most -70 dBc
+     - pending
+     - not run
+     - not run
+     - extracted
+   * - Input offset sigma
+     - 50 mismatch samples, no trim, vd = 0
+     - at most 1.5 mV
+     - pending
+     - not run
+     - not run
+     - extracted
+   * - Phase margin
+     - loop broken at OUT, feedback network and full load
+     - at least 55 deg
+     - pending
+     - pending
+     - pending
+     - extracted
+   * - Loop crossover frequency
+     - as above
+     -
+     - pending
+     - pending
+     - pending
+     - extracted
+   * - Supply current
+     - vd = 0, reference and load included
+     - at most 550 uA
+     - pending
+     - not run
+     - not run
+     - extracted
+   * - Start-up settling
+     - worst of a 10 us ramp, a 1 ms ramp and a step, from all nodes at zero
+     - at most 50 us
+     - pending
+     - pending
+     - pending
+     - extracted
+   * - Start-up settling with mismatch
+     - slowest of 50 samples
+     - at most 50 us
+     - pending
+     - not run
+     - not run
+     - extracted
+   * - HD3 of the model
+     - 50 kHz, 0.8 Vpp out
+     -
+     - pending
+     - not run
+     - not run
+     - model
+   * - Model HD3 against transistors
+     - abs(model HD3 - transistor HD3)
+     - at most 3 dB
+     - pending
+     - not run
+     - not run
+     - model
+   * - Input noise of the model
+     - 10 kHz, root sum of the device shares
+     -
+     - pending
+     - not run
+     - not run
+     - model
+
+The specification asks for the offset sigma on the schematic with mismatch. The sign-off row
+runs on the extracted netlists, whose devices carry the same kit mismatch terms, so we mark it
+extracted. A schematic figure comes from ``signoff sim signoff/jarlin.toml offset --schematic``.
+
+Plots
+-----
+
+The plots are drawn by scripts/plot_datasheet.py (``make plots``) from the run folders that
+``signoff run signoff/jarlin.toml`` leaves in build/signoff/jarlin/spec/BENCH/CORNER/. The
+script stops with a message when an input is missing or garbled. The committed gain, loop and
+start-up plots come from one ``signoff sim signoff/jarlin.toml ac noise loop startup --corner
+tt,ss_cold,ff_hot --samples 0`` on the extracted blocks. The noise and HD3 plots need the model
+bench's records, so they are drawn once the model exists.
+
+.. figure:: figures/closed_loop_gain.png
+
+   Closed-loop gain abs(OUT / (VINP - VINN)) at tt, ss_cold and ff_hot, from the ac bench's
+   ac.txt (.ac from 10 Hz to 100 MHz on the extracted netlists). The dotted line marks 1 kHz,
+   where the gain row is read.
+
+.. figure:: figures/input_noise.png
+
+   Input-referred noise density at tt, from the noise bench's noise.txt (.noise on the
+   extracted netlists, referred to the differential source), and each device's share at
+   10 kHz from the model bench's model_noise.txt.
+
+.. figure:: figures/loop_gain.png
+
+   Loop gain and phase at tt, ss_cold and ff_hot, from the loop bench's loop.txt. The loop is
+   broken at OUT with voltage and current injection, and benches/measure.py combines the two
+   runs into the loop gain (Tian, Visvanathan, Hantgan and Kundert, "Striving for small-signal
+   stability"). The dots mark the crossover, and the legend gives the phase margin there.
+
+.. figure:: figures/startup.png
+
+   OUT after each of the startup bench's three supply ramps at tt (startup_1.txt to
+   startup_3.txt, extracted), from all nodes at zero with VREF present and vd = 20 mV. The
+   dashed line is the target VREF + 20 vd = 1.3 V.
+
+.. figure:: figures/hd3.png
+
+   HD3 of the model against output swing at 50 kHz and against frequency at 0.8 Vpp, at tt,
+   from the model bench's hd3_swing.txt and hd3_frequency.txt. The red dot is the transistor
+   HD3 at 50 kHz and 0.8 Vpp that the model bench prints (hd3_transistor_dbc).
+
+.. figure:: figures/jarlin_amp_layout.png
+
+   Layout of jarlin_amp, drawn by scripts/plot_layout.py from the GDS that ``make layout``
+   builds. The pictures of jarlin_ref and jarlin_rnet beside it in doc/figures/ are made the
+   same way.
+
+What changed from the 65 nm design and why
+------------------------------------------
+
+The Bessel paper works its example on a 65 nm device with VTH = 0.24 V, n = 1.3,
+uCox = 983 uA/V^2, phit = 25.9 mV and W/L = 50 um/0.36 um (IZ = 238 uA), at VDS = 1 V
+(Section V). It treats that one transistor, so it gives no folding node, feedback network or
+compensation, and those rows compare with nothing in it. The SKY130 figures come from the
+comments of the committed netlists (spice/jarlin_amp.spice and spice/jarlin_rnet.spice, called
+the amplifier and network netlists below), Design notes and Design review. X is (VSG - abs(VTH))/(2 n phit), and F3(X) is the
+third-harmonic factor of equation (33), which is zero at X = 0.451 and 2.742 and peaks at
+0.0162 near X = 0.97.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 32 28
+
+   * - Item
+     - 65 nm (Bessel paper)
+     - Jarlin in SKY130
+     - Why
+   * - Thresholds
+     - VTH = 0.24 V, n = 1.3 (Section V).
+     - pfet_01v8 near 1.0 V, 1.18 V at ss and -40 C (Design review, First review, case 1).
+       The output device, pfet_01v8_lvt W/L = 112/1, fits abs(VTH) = 0.48 V, n = 1.83 and
+       IZ = 31.5 uA at tt (0.69 V, 1.90 and 29.8 uA at ss_cold) to ID = IZ ln^2(1 + e^X)
+       over 20 uA to 400 uA at VSD = 0.9 V (amplifier netlist).
+     - The kit's PMOS thresholds are two to four times the paper's, so the paper's VGS
+       figures do not carry over. We refit VTH, n and IZ per corner and work in X.
+   * - PMOS flavours
+     - One device type.
+     - Input pair and tail in pfet_01v8 (pair W/L = 400/1.5, 600 um2 a side, n-well on the
+       common source). Load mirror in pfet_01v8_lvt, a simple mirror with L = 5 um. Second
+       stage in pfet_01v8_lvt (amplifier netlist).
+     - The high pfet_01v8 threshold lets the folding nodes sit near 0.5 V under inputs of
+       20 mV to 65 mV. A pfet_01v8 second stage left the first-stage output on the cascode
+       floor at ss_cold with OUT at 1.3 V, so it went to lvt (Design review, First review,
+       case 2). A cascoded lvt load had no room for its cascode bias at ff_hot (margins of
+       -0.08 V and -0.25 V), so the load is a plain long mirror (Design notes, Amplifier).
+   * - Second-stage operating point
+     - Voltage bias. The paper first places it near X = 0.971, where abs(F3) is at its
+       maximum of 0.0162 (VGS near 0.31 V), and for a 50% VTH tolerance picks
+       VGS0 = 0.385 V so that abs(F3) stays under 0.0162 over the whole VTH range
+       (Section V).
+     - Current bias. The sink sets 197 uA at tt (91 uA sink, 90 uA load, 16 uA feedback),
+       170 uA at ss_cold and 234 uA at ff_hot, which puts the quiescent X at 2.42, 2.29 and
+       2.75. A full output swing moves X over 1.89 to 3.05, where abs(F3) stays below 0.0065
+       (amplifier netlist).
+     - The loop sets VSG, so threshold spread does not move X directly. We sit around the
+       second null at 2.74 on the flat side of the curve, away from the first null at 0.45
+       that moves with every mV of threshold, and pay for it in current.
+   * - Equation (38) headroom
+     - VGS0 = 0.385 V, VTH,min = 0.120 V, S3dg = 0.01 gives VDS0 = 0.257 V at a nominal
+       VDS of 1 V (Section V).
+     - With F3,max = 0.0162 and S3dg = 0.1, VSD,min = 2 phit X + phit abs(ln(3 F3,max S3dg))
+       at the top of the swing is 0.28 V at tt (X = 2.73), 0.21 V at ss_cold (2.63) and
+       0.35 V at ff_hot (3.05), under the 0.41 V that 1.71 V leaves at OUT = 1.3 V (0.68 V
+       at 1.98 V) (amplifier netlist).
+     - 1.71 V and a 1.3 V output leave 0.41 V, against the paper's 1 V. With S3dg = 0.01 the
+       same three cases would ask 0.34 V, 0.26 V and 0.42 V (our evaluation of equation
+       (38)), so we take 0.1. The paper's model has no channel-length modulation, so our
+       model adds the drain conductance of the output device and the sink.
+   * - Folding-node bias
+     - Not in the paper.
+     - NMOS cascodes biased from a replica stacked on a triode device, so the folding nodes
+       sit at 0.36 V, 0.51 V and 0.68 V at ss_cold, tt and ff_hot, with at least 0.21 V of
+       margin on the sinks and cascodes (Design notes, Amplifier, and the amplifier
+       netlist).
+     - A plain diode bias left the folding nodes at 0.41 V at tt and moved the cascode gate
+       by 0.27 V between ss_cold and ff_hot. The replica cancels the cascode's VGS, and the
+       triode drop follows the reference current (Design notes, Amplifier).
+   * - Resistor network
+     - Not in the paper.
+     - Four-resistor difference network of identical 10 kOhm res_high_po_1p41 units
+       (w = 1.41 um, l = 42.2 um). Each R1 is four units in parallel (2.5 kOhm), each R2
+       five in series (50 kOhm), so R2/R1 = 20 exactly at every corner, with about 0.19%
+       sigma on each side's ratio and 0.11 mV of input offset (network netlist).
+     - Whole units keep the ratio through process and temperature. At 1.41 um wide the
+       head's mismatch is a small part of each unit. With 0.7% sigma on each ratio about one
+       part in six would have missed the 1% gain limit (Design review, Second review,
+       case 1).
+   * - Compensation
+     - Not in the paper.
+     - Miller capacitor of four 19 um x 19 um MIM units, about 2.9 pF, with a nulling
+       res_high_po of about 1.2 kOhm. GBW near gm1/Cc = 50 MHz and a loop crossover near
+       2.5 MHz by design (amplifier netlist).
+     - The kit's MIM generator draws at most 30 um x 30 um, so the capacitor is four units.
+       The nulling resistor sits above 1/gm of the output device to keep the zero in the
+       left half-plane. The extraction adds about 5% to the capacitor from its metal4
+       straps, which costs about 0.8 degrees of phase margin (Design notes, Layout).
+
+A note on the paper's equation (38) example. With its own numbers, equation (38) as printed
+gives VDS0 = (VGS0 - VTH,min)/n + phit abs(ln(3 F3,max S3dg)) = 0.204 V + 0.198 V = 0.40 V,
+while the 0.257 V of the example equals n phit abs(ln(3 F3,max S3dg)) alone. We size the second
+stage from the equation, not from the example.

@@ -78,4 +78,4 @@ Other targets are `make layout` (draws the three blocks in batch Magic into buil
 | crossings/ | the crossing corners and the configurations that run the benches there |
 | scripts/ | the network generator, the layout pictures and the datasheet plots |
 | tests/ | pytest tests of the measurement code, the generator, the headroom, the dead-reference case and the readers of the datasheet plots; tests/cases holds their inputs and tests/faults the planted layout faults |
-| doc/ | design review, design notes, crossings and the layout pictures |
+| doc/ | datasheet, design review, design notes, crossings, and the plots and layout pictures in doc/figures |
