@@ -16,6 +16,8 @@ rinn inn_src vinn 1
 rload out 0 10k
 cload out 0 10p
 
-* core current of the reference, read across its degeneration resistor so that no source sits inside the IP
-.param rdegen=11.12k
-bprobe_core iref_probe 0 v = 1e6*v(xdut.xref.degen)/{rdegen}
+* core current of the reference, read across its degeneration resistor so that no source sits inside the IP.
+* A replica of that resistor at the same voltage gives its value at the corner and temperature.
+breplica replica 0 v = v(xdut.xref.degen)
+xreplica replica 0 0 sky130_fd_pr__res_high_po_1p41 l=47
+bprobe_core iref_probe 0 v = -1e6*i(breplica)

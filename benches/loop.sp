@@ -20,8 +20,10 @@ rinn inn_src vinn 1
 rload out 0 10k
 cload out 0 10p
 
-.param rdegen=11.12k
-bprobe_core iref_probe 0 v = 1e6*v(xref.degen)/{rdegen}
+* core current of the reference, from a replica of its degeneration resistor at the same voltage
+breplica replica 0 v = v(xref.degen)
+xreplica replica 0 0 sky130_fd_pr__res_high_po_1p41 l=47
+bprobe_core iref_probe 0 v = -1e6*i(breplica)
 
 .control
 op

@@ -11,9 +11,13 @@ rinp inp_src vinp 1
 rinn inn_src vinn 1
 rload out 0 10k
 cload out 0 10p
-.param rdegen=11.12k rstartup=4.89k
-bcore core_ua 0 v = 1e6*v(xdut.xref.degen)/{rdegen}
-bstartup startup_ua 0 v = 1e6*(v(xdut.xref.startup_a) - v(xdut.xref.startup_b))/{rstartup}
+* core and start-up currents, from replicas of the reference's two resistors at the same voltages
+breplica_core replica_core 0 v = v(xdut.xref.degen)
+xreplica_core replica_core 0 0 sky130_fd_pr__res_high_po_1p41 l=47
+breplica_startup replica_startup 0 v = v(xdut.xref.startup_a) - v(xdut.xref.startup_b)
+xreplica_startup replica_startup 0 0 sky130_fd_pr__res_high_po_1p41 l=20
+bcore core_ua 0 v = -1e6*i(breplica_core)
+bstartup startup_ua 0 v = -1e6*i(breplica_startup)
 .ends startup_rig
 
 vrefsrc vref_src 0 {vref}

@@ -135,6 +135,16 @@ CI read an open verdict as a failure
    because the script compared the whole last line with the bare verdict words, and signoff
    follows them with a summary. The script now matches the verdict at the start of the line.
 
+The alive window read through a nominal resistor
+   The benches read the reference's core current as v(degen) over the nominal 11.12 kOhm. With
+   high resistors (sheet +13.8%) a core current about 12% under the 2.5 uA edge of the alive
+   window still read alive, and with low ones one about 17% over 10 uA. Each bench now drives
+   a replica of the degeneration resistor (the same kit device and length, outside the IP) from
+   v(degen) and reads its current, so the reading follows the corner's sheet and temperature.
+   The start-up bench does the same for the start-up resistor. At ss_cold the core current
+   reads 3.61 uA, half of the 7.20 uA IBP that the reference's own bench measures with
+   ammeters.
+
 HD3 numerical floor
    A known-answer circuit of kit resistors at the hd3 bench's settings reads -194 dBc. On the
    whole circuit at tt, HD3 reads -88.415 dBc at reltol 1e-6 with a 10 ns step, -88.410 dBc at
@@ -165,3 +175,45 @@ Mismatch seed in hand runs
    A kit header that already sets the seed makes ngspice keep the first seed and ignore a later
    one, so hand-run Monte Carlo decks repeated the same draw. Hand runs set the seed once, after
    a header without its own.
+
+Model
+-----
+
+The model's figures below come from ``signoff sim signoff/jarlin.toml model`` on the extracted
+netlists, at the corner named.
+
+Drain and gate terms added apart came out 3 dB low
+   The first cut of the HD3 model added three currents at OUT as if they were independent: the
+   Bessel terms of the output PMOS's gate swing with their second-order interaction, and the
+   third harmonics of the PMOS's and the sink's drain sweeps. On the tt block files it gave
+   about 2.2e-7 A at 3f, against the 3.05e-7 A that the transistors' -87.6 dBc asks through
+   the same closed-loop impedance, so 2.8 dB low. The PMOS's drain modulation multiplies its
+   inversion current, so over a cycle the gate must make up the drain's loss on a current that
+   itself swings by a quarter, and those cross terms were missing. A solution of the PMOS's
+   two-dimensional sweep for the gate voltage (a scratch run, not kept) gave 3.4e-7 A. The model
+   now divides the current that OUT's loads ask by the fitted drain modulation and asks the
+   Bessel terms for that, which gives -87.8 dBc at tt against -87.6 dBc.
+
+The root search ran off the paper's series
+   The gate swing is found by solving IZ A1(X, x) for the fundamental. Searching x up to 10 met
+   the region where the expansions (14) and (15), cut at the third harmonic, make A1 negative,
+   so the search failed. We search x up to 3 (a gate swing near 0.25 V), far above the 37 mV
+   that 0.8 Vpp needs at tt.
+
+Equation (24) drops a term that matters at our swing
+   The paper's A3 leaves out the I4 product of equation (18), which is 3% of A3 at x = 0.5 (our
+   x is 0.44 at tt). We carry the expansions to order 5, and a test compares the result with a
+   direct Fourier series of equation (7) within 1e-5.
+
+X from the simplified model
+   The model fits equation (7) without its saturation term, (X + exp(-X))^2, since that is what
+   the Bessel terms expand. Over 0.3 to 2.2 times the quiescent current it gives X = 2.77 at tt
+   and 2.84 at ff_hot, where the fit of the full form ln^2(1 + exp(X)) quoted in the amplifier's
+   netlist gives 2.42 and 2.75. The two forms differ by the e^-2X terms at these X. Both sit
+   near the second null of F3 and far from the first.
+
+.noise stops at ss_cold
+   At ss_cold ngspice's BSIM4 parameter check stops the noise analysis on the kit's pfet_01v8
+   (Pclm comes out negative at -40 C) after the operating point has passed, so the model bench
+   fails there. The model's rows and the noise row are at tt, where this does not happen. At
+   ff_hot the model gives -93.1 dBc against the transistors' -91.1 dBc.
