@@ -32,12 +32,14 @@ spice/jarlin_rnet.spice: scripts/make_rnet.py layout/jarlin_rnet.table
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-# Magic prints its errors and goes on, so the driver exits non-zero and we check for the GDS
-build/layout/%.gds: layout/%.tcl layout/build.tcl
+# Magic prints its errors and goes on, so the driver exits non-zero and we check for the GDS and LEF.
+# The LEF takes its pins from the netlist's port line.
+build/layout/%.gds: layout/%.tcl layout/build.tcl spice/%.spice
 	@mkdir -p build/layout
-	rm -f $@
+	rm -f $@ build/layout/$*.lef
 	CELL=$* $(MAGIC) layout/build.tcl </dev/null >build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
 	test -s $@
+	test -s build/layout/$*.lef
 
 build/layout/jarlin_rnet.gds: layout/jarlin_rnet.table
 

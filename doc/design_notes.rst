@@ -69,6 +69,13 @@ A square Miller capacitor wasted area
    draws a metal4 strip on its right edge that joins the bottom plate, so the top plates are
    strapped on metal4 above the row.
 
+Probe labels became LEF pins
+   Magic writes a LEF pin for every port, and ``port makeall`` makes a port of every label. The
+   reference's first abstract therefore had pins degen, startup_a and startup_b, which are inner
+   nets labelled only so that benches can probe them under a layout fault. The batch driver now
+   keeps only the labels named on the netlist's ``.subckt`` line as ports before ``lef write``,
+   so the reference has four pins, the amplifier and the network seven each.
+
 What the extraction adds
    The extracted amplifier carries 1,971 fF of wiring (``signoff extract signoff/jarlin_amp.toml
    jarlin_amp`` on the committed script). The folding nodes fa and fb get 297 fF and 279 fF from

@@ -8,6 +8,23 @@ if {[catch {
     load $cell
     select top cell
     gds write build/layout/$cell.gds
+
+    # LEF pins for the schematic's ports only, since inner nets are labelled for probing
+    set handle [open spice/$cell.spice]
+    regexp -line {^\.subckt\s+\S+\s+(.*)$} [read $handle] - ports
+    close $handle
+    port makeall
+    set labels {}
+    for {set index [port first]} {$index <= [port last]} {incr index} {
+        if {![catch {port $index name} name]} {lappend labels $name}
+    }
+    foreach name [lsort -unique $labels] {
+        if {$name ni $ports} {port $name remove}
+    }
+    foreach {name use} {VDD power VSS ground} {
+        if {$name in $ports} {port $name use $use}
+    }
+    lef write build/layout/$cell.lef
 } message]} {
     puts stderr "layout/$cell.tcl: $message"
     exit 1

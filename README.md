@@ -65,7 +65,7 @@ python3 -m pip install numpy scipy pytest && make
 python3 -m pip install numpy scipy pytest && make test
 ```
 
-Other targets are `make layout` (draws the three blocks in batch Magic into build/layout/), `make signoff` (the whole sign-off run), `make headroom` (VDS - VDsat of every saturated device at the three corners, on the schematic), `make rnet` (types out the resistor network from its table) and `make -j6 crossings` (the crossing corners, outside CI). CI runs `.ci/run`, which installs what it uses, builds the network and the layouts from source, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints the open items.
+Other targets are `make layout` (draws the three blocks in batch Magic into build/layout/, a GDS and a LEF abstract of each), `make signoff` (the whole sign-off run), `make headroom` (VDS - VDsat of every saturated device at the three corners, on the schematic), `make rnet` (types out the resistor network from its table) and `make -j6 crossings` (the crossing corners, outside CI). CI runs `.ci/run`, which installs what it uses, builds the network and the layouts from source, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints the open items.
 
 ## Layout of the repository
 
