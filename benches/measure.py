@@ -289,9 +289,9 @@ def tian_loop_gain(v_vi, i_vi, v_ii, i_ii):
     return d / (1 - d)
 
 
-def loop_gain(folder):
+def loop_gain(folder, out_error_max_mv=OUT_ERROR_MAX_MV):
     """Frequency and complex loop gain of the loop deck's two probe runs, once the circuit is alive."""
-    check_alive(folder)
+    check_alive(folder, out_error_max_mv)
     frequency, v_amp_vi, v_out_vi, i_probe_vi, v_amp_ii, v_out_ii, i_probe_ii = read_vectors(
         folder, "loop.txt", "frequency", "v_amp_vi", "v_out_vi", "i_probe_vi", "v_amp_ii", "v_out_ii", "i_probe_ii")
     require_increasing("loop.txt", "frequency", frequency)

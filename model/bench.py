@@ -19,6 +19,10 @@ import jarlin_model as model  # noqa: E402
 
 NGSPICE_MINUTES = 20
 
+# The model reads the operating point wherever the loop holds OUT, so it allows an output
+# error like the mismatch benches do, and still needs the reference current in its window.
+OUT_ERROR_MAX_MV = measure.MISMATCH_OUT_ERROR_MAX_MV
+
 # Decks, each run in a folder of its own
 DECKS = {
     "operating_point": ROOT / "model" / "operating_point.sp",
@@ -228,12 +232,12 @@ def stage_model(folders, vdd, vref, phit):
 def loop_model(folders):
     open_loop = folders["open_loop"]
     (bias,) = read_vectors(open_loop, "open_loop_bias.txt", "out_error_mv")
-    if abs(bias[0]) > measure.OUT_ERROR_MAX_MV:
+    if abs(bias[0]) > OUT_ERROR_MAX_MV:
         raise BadRun(f"The open-loop run holds OUT {bias[0]:.4g} mV from VREF, so its bias is off.")
     frequency, impedance = read_vectors(open_loop, "open_loop.txt", "frequency", "z_out")
     measure.require_increasing("open_loop.txt", "frequency", frequency)
     measure.require_complex("open_loop.txt", z_out=impedance)
-    gain_frequency, gain = measure.loop_gain(folders["loop"])
+    gain_frequency, gain = measure.loop_gain(folders["loop"], OUT_ERROR_MAX_MV)
     return model.Loop(frequency, impedance, gain_frequency, gain)
 
 
@@ -252,16 +256,16 @@ def write_records(base, stage, loop, noise, offsets):
 
 
 def evaluate(folders, devices, network, env):
-    """The model's figures from the block simulations, beside the transistors' HD3."""
+    """The model's figures from the block simulations, and the transistors' HD3 beside them.
+
+    Returns the figures and, when the transistors' HD3 cannot be read, the reason, so that the
+    model's own figures still print and the model_hd3 row reads no value.
+    """
     vdd = float(env["SIGNOFF_VDD"])
     vref = float(env["SIGNOFF_VREF"])
     phit = model.thermal_voltage(float(env["SIGNOFF_TEMP"]))
 
-    transistor = measure.hd3(folders["hd3"])
-    if "hd3_dbc" not in transistor:
-        raise BadRun(f"The transistors' fundamental is {transistor['fund_vpk']:.4g} V, off the hd3 conditions.")
-
-    measure.check_alive(folders["operating_point"])
+    measure.check_alive(folders["operating_point"], OUT_ERROR_MAX_MV)
     operating = read_table(folders["operating_point"], "devices.txt", ["device", "gm", "id"])
     missing = [device.name for device in devices if device.name not in operating]
     if missing:
@@ -281,8 +285,6 @@ def evaluate(folders, devices, network, env):
     gain = model.closed_loop_gain(ratios["ratio_a"], ratios["ratio_b"], loop.gain(model.GAIN_FREQUENCY))
     figures = {
         "hd3_model_dbc": distortion["hd3_dbc"],
-        "hd3_transistor_dbc": transistor["hd3_dbc"],
-        "hd3_error_db": model.hd3_error_db(distortion["hd3_dbc"], transistor["hd3_dbc"]),
         "gain": gain,
         "gain_error_pct": 100 * (gain / model.NOMINAL_GAIN - 1),
         "offset_sigma_mv": 1e3 * np.sqrt(sum(value ** 2 for value in offsets.values())),
@@ -301,7 +303,17 @@ def evaluate(folders, devices, network, env):
     }
     for name, value in distortion["parts"].items():
         figures[f"hd3_{name}_dbc"] = 20 * np.log10(value) if value > 0 else -999.0
-    return figures
+
+    # The transistors' HD3 only at the hd3 conditions, so a circuit off them prints no error
+    try:
+        transistor = measure.hd3(folders["hd3"])
+    except BadRun as reason:
+        return figures, f"No transistor HD3: {reason}"
+    if "hd3_dbc" not in transistor:
+        return figures, f"No transistor HD3: the fundamental is {transistor['fund_vpk']:.4g} V, off the hd3 conditions."
+    figures["hd3_transistor_dbc"] = transistor["hd3_dbc"]
+    figures["hd3_error_db"] = model.hd3_error_db(distortion["hd3_dbc"], transistor["hd3_dbc"])
+    return figures, None
 
 
 def main():
@@ -316,18 +328,20 @@ def main():
             jobs = {name: pool.submit(simulate, name, compose(DECKS[name], env, devices=devices), base)
                     for name in ("operating_point", "open_loop", "loop", "rnet", "hd3")}
             op_folder = jobs["operating_point"].result()
-            measure.check_alive(op_folder)
+            measure.check_alive(op_folder, OUT_ERROR_MAX_MV)
             gate_v, out_v = (value[0] for value in read_vectors(op_folder, "bias.txt", "gate_v", "out_v"))
             stage_folder = simulate("stage", compose(DECKS["stage"], env, {"gate_v": gate_v, "out_v": out_v}), base)
             folders = {name: job.result() for name, job in jobs.items()}
         folders["stage"] = stage_folder
 
-        figures = evaluate(folders, devices, network, env)
+        figures, missing = evaluate(folders, devices, network, env)
     except BadRun as reason:
         print(reason)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if missing:
+        print(missing)
     return 0
 
 
