@@ -136,11 +136,12 @@ Crossings.
 Electrical characteristics
 --------------------------
 
-The values wait for the final sign-off run on the committed sources, which fills them in. The
-view says which netlist made each figure: extracted (the drawn blocks' extraction), schematic
-(the hand-written SPICE) or model (the Python model, fitted from block simulations at the same
-corner). The limits are the specification's. A row that the specification sets at the typical
-corner alone reads "not run" at the other two.
+The figures come from one ``signoff run signoff/jarlin.toml`` on the committed sources, with the
+layouts built by ``make layout``. The view says which netlist made each figure: extracted (the
+drawn blocks' extraction, capacitance only) or model (the Python model, fitted from its own
+block simulations of the extracted blocks at the same corner). The limits are the
+specification's. Rows that the specification sets at the typical corner alone were run there
+only, and mismatch rows take 50 fixed-seed samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -156,108 +157,159 @@ corner alone reads "not run" at the other two.
    * - Closed-loop gain
      - 1 kHz, ac bench
      - 19.8 V/V to 20.2 V/V
-     - pending
-     - pending
-     - pending
+     - 19.970
+     - 19.973
+     - 19.956
      - extracted
    * - Closed-loop gain with mismatch
-     - 1 kHz, mean minus and plus three sigma of 50 samples
+     - 1 kHz, mean minus and plus three sigma
      - 19.8 V/V to 20.2 V/V
-     - pending
-     - not run
-     - not run
+     - 19.871 to 20.068
+     -
+     -
      - extracted
    * - Transfer error
      - worst abs(OUT - VREF - 20 vd), shunt -20 mV to +20 mV at common modes 30 mV and 55 mV
      - at most 15 mV
-     - pending
-     - pending
-     - pending
+     - 0.86 mV
+     - 0.98 mV
+     - 0.99 mV
      - extracted
    * - Input noise density
      - 10 kHz, feedback network included, .noise
      - at most 25 nV/rtHz
-     - pending
-     - not run
-     - not run
+     - 17.9 nV/rtHz
+     -
+     -
      - extracted
    * - HD3
      - 50 kHz, 40 mVpp differential in, 0.8 Vpp out
      - at most -60 dBc
-     - pending
-     - pending
-     - pending
+     - -87.6 dBc
+     - -84.7 dBc
+     - -91.1 dBc
      - extracted
    * - HD3, stretch goal
      - as above
      - at most -70 dBc
-     - pending
-     - not run
-     - not run
+     - -87.6 dBc
+     -
+     -
      - extracted
    * - Input offset sigma
-     - 50 mismatch samples, no trim, vd = 0
+     - no trim, vd = 0
      - at most 1.5 mV
-     - pending
-     - not run
-     - not run
+     - 0.37 mV
+     -
+     -
      - extracted
    * - Phase margin
      - loop broken at OUT, feedback network and full load
      - at least 55 deg
-     - pending
-     - pending
-     - pending
+     - 69.4 deg
+     - 73.9 deg
+     - 63.8 deg
      - extracted
    * - Loop crossover frequency
      - as above
      -
-     - pending
-     - pending
-     - pending
+     - 1.97 MHz
+     - 1.63 MHz
+     - 2.49 MHz
      - extracted
    * - Supply current
      - vd = 0, reference and load included
      - at most 550 uA
-     - pending
-     - not run
-     - not run
+     - 398 uA
+     -
+     -
      - extracted
    * - Start-up settling
      - worst of a 10 us ramp, a 1 ms ramp and a step, from all nodes at zero
      - at most 50 us
-     - pending
-     - pending
-     - pending
+     - 3.6 us
+     - 4.3 us
+     - 3.2 us
      - extracted
    * - Start-up settling with mismatch
-     - slowest of 50 samples
+     - slowest sample
      - at most 50 us
-     - pending
-     - not run
-     - not run
+     - 3.9 us
+     -
+     -
      - extracted
    * - HD3 of the model
      - 50 kHz, 0.8 Vpp out
      -
-     - pending
-     - not run
-     - not run
+     - -87.8 dBc
+     -
+     -
      - model
    * - Model HD3 against transistors
      - abs(model HD3 - transistor HD3)
      - at most 3 dB
-     - pending
-     - not run
-     - not run
+     - 0.26 dB
+     -
+     -
+     - model
+   * - Gain error of the model
+     - 1 kHz, from the network's ratio and the loop gain
+     - within 1%
+     - -0.11%
+     -
+     -
+     - model
+   * - Offset sigma of the model
+     - kit mismatch terms of the pair, sinks, load mirror and network
+     -
+     - 0.39 mV
+     -
+     -
      - model
    * - Input noise of the model
      - 10 kHz, root sum of the device shares
      -
-     - pending
-     - not run
-     - not run
+     - 17.9 nV/rtHz
+     -
+     -
      - model
+
+The model's noise is the block noise run split by device and referred to the input by that
+run's own gain, so its root sum equals the .noise figure by construction. Its use is the table
+of shares in the noise plot. The model's offset sigma is its own sum of the kit's threshold terms
+over each device's area, referred by gm, with the network's ratio mismatch, and lands within 4%
+of the 50 samples.
+
+Where the HD3 comes from
+------------------------
+
+The model (model/jarlin_model.py) treats every nonlinearity of the second stage as a current
+injected at OUT, which then meets the closed-loop impedance there: the Miller loop's output
+impedance over one plus the global loop gain at the harmonic. The loop holds OUT nearly
+sinusoidal, so the output PMOS's inversion term must carry the loads' current divided by its own
+drain modulation, and the Bessel terms of the paper (equations (18) and (21) to (24), carried to
+order 5) give what a sine at the gate delivers instead. The 2f part goes back to the gate through
+the loop and mixes into 3f. At tt the shares are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - HD3 alone
+   * - drain modulation of the output PMOS and the sink's drain conductance
+     - -90.5 dBc
+   * - second-order interaction through the gate
+     - -99.4 dBc
+   * - Bessel gate terms at X = 2.77, x = 0.44 (37 mV at the gate)
+     - -157 dBc
+   * - the paper's saturation term, y = 15.5
+     - -178 dBc
+   * - all together, with their phases
+     - -87.8 dBc
+
+The Miller loop lowers OUT's impedance by 19.5 dB at 150 kHz and the global loop gain there is
+22.6 dB. The transistors give -87.6 dBc in the same run. The drain
+side sets the figure and the gate side, at X near the second null, lies far below it.
 
 The specification asks for the offset sigma on the schematic with mismatch. The sign-off row
 runs on the extracted netlists, whose devices carry the same kit mismatch terms, so we mark it
@@ -267,11 +319,9 @@ Plots
 -----
 
 The plots are drawn by scripts/plot_datasheet.py (``make plots``) from the run folders that
-``signoff run signoff/jarlin.toml`` leaves in build/signoff/jarlin/spec/BENCH/CORNER/. The
-script stops with a message when an input is missing or garbled. The committed gain, loop and
-start-up plots come from one ``signoff sim signoff/jarlin.toml ac noise loop startup --corner
-tt,ss_cold,ff_hot --samples 0`` on the extracted blocks. The noise and HD3 plots need the model
-bench's records, so they are drawn once the model exists.
+``signoff run signoff/jarlin.toml`` leaves in build/signoff/jarlin/spec/BENCH/CORNER/, here
+from the run of the table above. The script stops with a message when an input is missing or
+garbled.
 
 .. figure:: figures/closed_loop_gain.png
 
@@ -359,7 +409,9 @@ third-harmonic factor of equation (33), which is zero at X = 0.451 and 2.742 and
        (amplifier netlist).
      - The loop sets VSG, so threshold spread does not move X directly. We sit around the
        second null at 2.74 on the flat side of the curve, away from the first null at 0.45
-       that moves with every mV of threshold, and pay for it in current.
+       that moves with every mV of threshold, and pay for it in current. The model fits the
+       simplified form of equation (7), whose Bessel terms it uses, and gets X = 2.77 at tt
+       and 2.84 at ff_hot.
    * - Equation (38) headroom
      - VGS0 = 0.385 V, VTH,min = 0.120 V, S3dg = 0.01 gives VDS0 = 0.257 V at a nominal
        VDS of 1 V (Section V).

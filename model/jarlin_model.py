@@ -346,8 +346,8 @@ def noise_shares(noise, devices, network):
 
     noise maps ngspice's summary vectors to their output densities. Each MOS noise source
     (channel thermal as id, flicker as 1overf, and the gate, series and body resistances as
-    thermal) and each resistor's thermal and flicker part is referred to the input by the run's
-    own gain, the ratio of its output and input densities.
+    thermal) and each resistor's thermal part (kind resistor) and flicker part is referred to
+    the input by the run's own gain, the ratio of its output and input densities.
     """
     if "onoise_spectrum" not in noise or "inoise_spectrum" not in noise:
         raise ModelError("The noise run has no total input and output densities.")
@@ -360,7 +360,7 @@ def noise_shares(noise, devices, network):
             key = (contributor(mos["path"], roles, network), "flicker" if mos["source"] == "1overf" else "thermal")
         elif resistor:
             key = (contributor(resistor["path"], roles, network),
-                   "resistor flicker" if resistor["source"] == "1overf" else "resistor")
+                   "flicker" if resistor["source"] == "1overf" else "resistor")
         else:
             continue
         shares[key] = shares.get(key, 0.0) + (density / gain) ** 2

@@ -26,6 +26,7 @@ NOISE_LIMIT_NV = 25.0
 NOISE_FREQUENCY_HZ = 10e3
 NOISE_KINDS = ("thermal", "flicker", "resistor")
 NOISE_COLOURS = {"thermal": "tab:orange", "flicker": "tab:purple", "resistor": "tab:green"}
+NOISE_BARS = 12
 
 HD3_LIMIT_DBC = -60.0
 HD3_STRETCH_DBC = -70.0
@@ -230,11 +231,16 @@ def plot_noise(plt, roots, model, out):
     left.grid(True, which="both", alpha=0.3)
     left.legend()
 
-    shares.sort(key=lambda share: share[2])
-    positions = np.arange(len(shares))
-    right.barh(positions, [share for _, _, share in shares], color=[NOISE_COLOURS[kind] for _, kind, _ in shares])
-    right.set_yticks(positions, [f"{device} {kind}" for device, kind, _ in shares], fontsize=8)
     total = math.sqrt(sum(share ** 2 for _, _, share in shares))
+    shares.sort(key=lambda share: share[2])
+    shown = shares[-NOISE_BARS:]
+    rest = math.sqrt(sum(share ** 2 for _, _, share in shares[:-NOISE_BARS]))
+    positions = np.arange(len(shown) + 1)
+    right.barh(positions, [rest] + [share for _, _, share in shown],
+               color=["grey"] + [NOISE_COLOURS[kind] for _, kind, _ in shown])
+    labels = [f"{len(shares) - len(shown)} others, root sum"]
+    labels += [f"{device.replace('_', ' ')} {kind}" for device, kind, _ in shown]
+    right.set_yticks(positions, labels, fontsize=8)
     right.set_xlabel("Share at 10 kHz (nV/rtHz)")
     right.set_title(f"Model shares, root sum {total:.1f} nV/rtHz", fontsize=10)
     right.grid(True, axis="x", alpha=0.3)

@@ -23,7 +23,7 @@ OUT = VREF + 20 (VINP - VINN) in the linear range.
 
 ## Results
 
-The three blocks are drawn in Magic from the kit's device generators, and every row of the whole circuit simulates their extracted netlists (capacitance only). The figures below come from one `signoff run signoff/jarlin.toml` on the extracted netlists, made in this checkout on the committed sources with the layouts built by `make layout`. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors). Mismatch rows take 50 fixed-seed samples at tt.
+The three blocks are drawn in Magic from the kit's device generators, and every row of the whole circuit simulates their extracted netlists (capacitance only). The figures below come from one `signoff run signoff/jarlin.toml` on the extracted netlists, made in this checkout on the committed sources with the layouts built by `make layout`. The model rows come from the model bench of the same run, which fits its parameters from its own block simulations of the extracted blocks at tt. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the full table, the plots and what changed from the 65 nm design. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors). Mismatch rows take 50 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -38,7 +38,8 @@ The three blocks are drawn in Magic from the kit's device generators, and every 
 | Offset sigma, 50 mismatch samples, no trim | at most 1.5 mV | 0.37 mV | | | extracted |
 | Phase margin with feedback network and full load | at least 55 deg | 69.4 deg | 73.9 deg | 63.8 deg | extracted |
 | Supply current with reference, load connected | at most 550 uA | 398 uA | | | extracted |
-| Model HD3 against transistors | within 3 dB | not built yet | | | model |
+| Model HD3 against transistors (model -87.8 dBc, transistors -87.6 dBc) | within 3 dB | 0.26 dB | | | model |
+| Model gain error at 1 kHz | within 1% | -0.11% | | | model |
 
 The specification asks for the offset on the schematic with mismatch. The row above ran on the extracted netlists, whose devices are the same kit devices with the same mismatch terms, so the sample draws differ from the schematic's (0.43 mV there, in the run of the first whole circuit).
 
@@ -52,7 +53,7 @@ Each drawn block also has its own configuration of kind analog, in which DRC (KL
 
 ![jarlin_amp](doc/figures/jarlin_amp_layout.png)
 
-The pictures in doc/figures/ are drawn from the built GDS by scripts/plot_layout.py. The crossings of the specification's ranges (ten corners, outside CI) are in doc/crossings.rst, and every row holds there. What is still open (the model and its row, the two planted circuit faults and the datasheet) stands in `signoff/pending`, which CI prints.
+The pictures in doc/figures/ are drawn from the built GDS by scripts/plot_layout.py. The crossings of the specification's ranges (ten corners, outside CI) are in doc/crossings.rst, and every row holds there. The whole circuit's configuration plants two circuit faults, each in both views of its block: R2a one unit short in the network's array table (caught by the gain row, and as a second entry by the model's gain-error row) and the reference's start-up injection held off (caught by the startup row). `signoff/pending` holds no open item of the specification, and CI prints it.
 
 ## Getting started
 
@@ -77,5 +78,6 @@ Other targets are `make layout` (draws the three blocks in batch Magic into buil
 | signoff/ | the sign-off configuration of the whole circuit and one of each drawn block, the locked limits and the pending list |
 | crossings/ | the crossing corners and the configurations that run the benches there |
 | scripts/ | the network generator, the layout pictures and the datasheet plots |
-| tests/ | pytest tests of the measurement code, the generator, the headroom, the dead-reference case and the readers of the datasheet plots; tests/cases holds their inputs and tests/faults the planted layout faults |
+| model/ | the Python model (jarlin_model.py), its command bench (bench.py) and the decks of its block simulations |
+| tests/ | pytest tests of the measurement code, the model, the generator, the headroom, the dead-reference case and the readers of the datasheet plots; tests/cases holds their inputs and tests/faults the planted faults |
 | doc/ | datasheet, design review, design notes, crossings, and the plots and layout pictures in doc/figures |
