@@ -132,6 +132,15 @@ Alive data could not be written from a transient plot
    ngspice refuses wrdata of length-one vectors in a transient plot (different lengths for
    singlescale). The decks write alive.txt with echo, one header line and one row a check.
 
+The faults group alone timed out
+   ``signoff run signoff/jarlin.toml --only faults -j 2`` caught both circuit faults in their
+   copies within four minutes, but then ended with an error on both. With the spec group left
+   out, signoff judges the clean design by a whole spec run of its own, on the cores shared
+   among the faults, which is one core here. The 50 start-up samples alone take about a minute
+   each there, and the run passed its 60 minute time-out. We run the faults with the spec
+   group (``--only spec,faults -j 2``, 27 minutes), whose result then stands for the clean
+   design, as in a whole run.
+
 Operating-point fallback goes to stderr
    ngspice prints the notes of a failed operating point that fell back to a transient one on
    stderr when no output file is given. signoff merges both streams into run.log, which

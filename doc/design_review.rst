@@ -55,8 +55,8 @@ First review
      - serious
      - Settling measured against VREF + 20 vd, the run's length printed when it never
        settles, start-up current held under 1% of the core's, three ramps with VREF present.
-     - startup row at every corner. The planted start-up fault comes with the planted faults
-       and is listed in signoff/pending.
+     - startup row at every corner, which catches the planted fault startup_injection_off
+       of signoff/jarlin.toml.
    * - 7
      - Other benches passed a dead or half-started bias.
      - serious
@@ -78,7 +78,7 @@ First review
      - The planted sink-ratio fault was caught by no row.
      - serious
      - Fault moved to the gain (a string of the network one unit short) or the supply row.
-     - listed in signoff/pending until the planted faults are built.
+     - gain row, which catches the planted fault r2a_four_units of signoff/jarlin.toml.
    * - 10
      - X band, second pole, folding thermal noise and the 1 kHz loop gain were off by small
        amounts.
@@ -147,8 +147,10 @@ sign-off tool's fault runner and the kit's Magic generator.
        alive check and not the drawing.
      - tests/test_reference_off.py (with ``--schematic``). The network's netlist and drawing
        both come from layout/jarlin_rnet.table, the first checked by tests/test_rnet.py and the
-       second by lvs of jarlin_rnet against that netlist. The two circuit faults come with the
-       model and are listed in signoff/pending.
+       second by lvs of jarlin_rnet against that netlist. The [[fault]] entries r2a_four_units
+       (the table) and startup_injection_off (the reference's netlist and script) of
+       signoff/jarlin.toml, each rebuilt with ``make layout`` and caught on the extraction by the
+       gain and startup rows.
    * - 12
      - The extraction renumbers devices, so the headroom bench, which reads
        ``@m.xdut.xamp.xnbias...[vds]``, would find no device and stop ``make test``.

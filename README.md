@@ -52,7 +52,7 @@ Each drawn block also has its own configuration of kind analog, in which DRC (KL
 
 ![jarlin_amp](doc/figures/jarlin_amp_layout.png)
 
-The pictures in doc/figures/ are drawn from the built GDS by scripts/plot_layout.py. The crossings of the specification's ranges (ten corners, outside CI) are in doc/crossings.rst, and every row holds there. What is still open (the model and its row, the two planted circuit faults and the datasheet) stands in `signoff/pending`, which CI prints.
+The pictures in doc/figures/ are drawn from the built GDS by scripts/plot_layout.py. The crossings of the specification's ranges (ten corners, outside CI) are in doc/crossings.rst, and every row holds there. What is still open (the model and its row and the datasheet) stands in `signoff/pending`, which CI prints.
 
 ## Getting started
 
@@ -77,5 +77,5 @@ Other targets are `make layout` (draws the three blocks in batch Magic into buil
 | signoff/ | the sign-off configuration of the whole circuit and one of each drawn block, the locked limits and the pending list |
 | crossings/ | the crossing corners and the configurations that run the benches there |
 | scripts/ | the network generator and the layout pictures |
-| tests/ | pytest tests of the measurement code, the generator, the headroom and the dead-reference case; tests/cases holds their inputs and tests/faults the planted layout faults |
+| tests/ | pytest tests of the measurement code, the generator, the headroom and the dead-reference case; tests/cases holds their inputs and tests/faults the planted faults |
 | doc/ | design review, design notes, crossings and the layout pictures |
