@@ -44,12 +44,14 @@ First review
      - Flicker noise at the kit's NOIA was missing, giving 47 nV/rtHz to 50 nV/rtHz.
      - serious
      - Pair at 600 um2 a side, sinks at 3,000 um2 with L of 15 um, load mirror at 400 um2.
-     - noise row at tt.
+     - noise row at tt; the model's table of every device's share (pair flicker 8.3, sinks
+       thermal 8.0 and flicker 7.8 nV/rtHz at tt).
    * - 5
      - Resistor-network offset ignored the res_high_po head mismatch.
      - serious
      - Unit 1.41 um wide, every unit its own instance and head.
-     - offset row, 50 mismatch samples.
+     - offset row, 50 mismatch samples; the model's offset terms, with the head's term in
+       the network's share.
    * - 6
      - The start-up row could not fail a reference that never starts.
      - serious
@@ -70,15 +72,19 @@ First review
        Bessel forms fail at y near 15.
      - serious
      - Output PMOS at L of 1 um, hd3 bench at reltol 1e-6 and a 10 ns step over 8 periods,
-       with a floor shown on known-answer cases. The model with exact Bessel functions comes
-       with the model.
+       with a floor shown on known-answer cases. The model adds the Miller loop, the global
+       loop at 2f and 3f, the drain modulation of the output PMOS and the sink's drain
+       conductance from block sweeps, and the Bessel terms with scipy's exact functions to
+       order 5.
      - hd3 row; tests/test_measure.py (synthetic tones and a kit-resistor circuit at the
-       same settings). The model_hd3 row is listed in signoff/pending.
+       same settings); model_hd3 row (0.26 dB at tt); tests/test_model.py (the Bessel terms
+       against the Taylor series and a Fourier series, the saturation term at y = 15.5).
    * - 9
      - The planted sink-ratio fault was caught by no row.
      - serious
      - Fault moved to the gain (a string of the network one unit short) or the supply row.
-     - gain row, which catches the planted fault r2a_four_units of signoff/jarlin.toml.
+     - gain row, which catches the planted fault r2a_four_units of signoff/jarlin.toml, and
+       the model's gain-error row, which catches the same patch as r2a_four_units_model.
    * - 10
      - X band, second pole, folding thermal noise and the 1 kHz loop gain were off by small
        amounts.
@@ -118,7 +124,7 @@ Second review
      - A signed model error passes the 3 dB row however optimistic the model is.
      - serious
      - hd3_error_db is defined as abs(model HD3 - transistor HD3).
-     - not built yet: the model bench is listed in signoff/pending with this rule.
+     - model_hd3 row; tests/test_model.py (an error of each sign reads 2.5 dB).
 
 Review of the layout plan
 -------------------------
