@@ -220,7 +220,7 @@ class Loop:
 
 def interpolate(frequency, values, wanted):
     """Complex values at the frequency wanted, linear in log frequency."""
-    if not frequency[0] <= np.min(wanted) and np.max(wanted) <= frequency[-1]:
+    if not frequency[0] <= np.min(wanted) <= np.max(wanted) <= frequency[-1]:
         raise ModelError(f"A sweep of {frequency[0]:.4g} Hz to {frequency[-1]:.4g} Hz leaves out {wanted} Hz.")
     position = np.log(wanted)
     return (np.interp(position, np.log(frequency), values.real)

@@ -116,6 +116,14 @@ def test_hd3_of_a_cubic_drain_current():
     assert 20 * np.log10(double["parts"]["drain"] / result["parts"]["drain"]) == pytest.approx(6.02, abs=0.3)
 
 
+def test_frequency_outside_a_sweep_fails():
+    loop = flat_loop()
+    with pytest.raises(model.ModelError):
+        loop.gain(2e9)
+    with pytest.raises(model.ModelError):
+        loop.gain(0.5)
+
+
 def test_noise_shares_add_up_and_refer_to_the_input():
     device = model.Device("x1", "fa", "INP", "tail", "sky130_fd_pr__pfet_01v8", 20, 1.5)
     noise = {
