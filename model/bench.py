@@ -259,13 +259,13 @@ def evaluate(folders, devices, network, env):
     """The model's figures from the block simulations, and the transistors' HD3 beside them.
 
     Returns the figures and, when the transistors' HD3 cannot be read, the reason, so that the
-    model's own figures still print and the model_hd3 row reads no value.
+    model's own figures still print and the model_hd3 row reads no value. The operating point
+    has passed its alive check in main, before the stage sweeps that start from it.
     """
     vdd = float(env["SIGNOFF_VDD"])
     vref = float(env["SIGNOFF_VREF"])
     phit = model.thermal_voltage(float(env["SIGNOFF_TEMP"]))
 
-    measure.check_alive(folders["operating_point"], OUT_ERROR_MAX_MV)
     operating = read_table(folders["operating_point"], "devices.txt", ["device", "gm", "id"])
     missing = [device.name for device in devices if device.name not in operating]
     if missing:

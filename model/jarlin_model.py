@@ -46,8 +46,8 @@ R2_UNITS = 5
 # Harmonics up to this order in the Bessel sums
 BESSEL_ORDER = 5
 
-# Equations (21) to (24) keep the expansions (14) and (15) to their third harmonic, which
-# holds for a gate swing x of a few units at most
+# The expansions (14) and (15), cut at BESSEL_ORDER, hold for a gate swing x of a few units
+# at most
 GATE_SWING_MAX = 3.0
 
 # Output devices' drain sweeps, fitted over the widest swing of the records
@@ -70,12 +70,6 @@ def thermal_voltage(temperature_c):
 # Second stage by the moderate-inversion model of Filanovsky, Oliveira and Tchamov, "Using
 # Modified Bessel Functions For Analysis of Nonlinear Effects In a MOS Transistor Operating
 # in Moderate Inversion". The PMOS is written with VSG and VSD in place of VGS and VDS.
-
-def inversion_current(vsg, iz, n, vth, phit):
-    """Drain current without the saturation term, equation (7): IZ (X + exp(-X))^2."""
-    big_x = (vsg - vth) / (2 * n * phit)
-    return iz * (big_x + np.exp(-big_x)) ** 2
-
 
 def inversion_harmonics(big_x, x):
     """A0 to A3 over IZ for VSG = VSG0 + Vgm cos(wt), equations (18) and (21) to (24).
@@ -135,6 +129,11 @@ class Inversion:
     def big_x(self, vsg):
         return (vsg - self.vth) / (2 * self.n * self.phit)
 
+    def current(self, vsg):
+        """Drain current without the saturation term, equation (7): IZ (X + exp(-X))^2."""
+        big_x = self.big_x(vsg)
+        return self.iz * (big_x + np.exp(-big_x)) ** 2
+
     def gm(self, vsg):
         big_x = self.big_x(vsg)
         return self.iz * (big_x + np.exp(-big_x)) * (1 - np.exp(-big_x)) / (self.n * self.phit)
@@ -148,8 +147,7 @@ def fit_inversion(vsg, current, quiescent_current, phit):
     vsg, current = vsg[inside], current[inside]
 
     def relative_error(parameters):
-        iz, n, vth = parameters
-        return inversion_current(vsg, iz, n, vth, phit) / current - 1
+        return Inversion(*parameters, phit).current(vsg) / current - 1
 
     fit = least_squares(relative_error, [30e-6, 1.5, 0.45], bounds=([1e-7, 1.0, 0.0], [1e-2, 4.0, 1.2]))
     if not fit.success or np.max(np.abs(fit.fun)) > 0.05:
@@ -269,7 +267,6 @@ def hd3(stage, loop, peak_v=HD3_PEAK_V, frequency=HD3_FREQUENCY, samples=1024):
         "hd3_dbc": hd3_db,
         "x": big_x,
         "gate_peak_mv": gate_peak_v * 1e3,
-        "y": peak_v / inversion.phit,
         "parts": {name: abs(value * impedance) / peak_v for name, value in parts.items()},
     }
 
