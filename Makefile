@@ -5,7 +5,7 @@ CORNERS := tt ss_cold ff_hot
 LAYOUT_CELLS := jarlin_ref jarlin_amp jarlin_rnet
 CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' crossings/corners.toml)
 # configuration and bench of each crossing run, the headroom bench on the schematic since it names devices
-CROSSING_RUNS := jarlin.transfer jarlin.startup jarlin.loop jarlin.headroom jarlin_ref.ref jarlin_amp.amp jarlin_rnet.rnet
+CROSSING_RUNS := jarlin.transfer jarlin.startup jarlin.loop jarlin.hd3 jarlin.headroom jarlin_ref.ref jarlin_amp.amp jarlin_rnet.rnet
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

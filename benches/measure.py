@@ -41,6 +41,8 @@ HD3_FREQUENCY_HZ = 50e3
 HD3_PERIODS = 8
 HD3_FUNDAMENTAL_V = 0.4
 HD3_FUNDAMENTAL_TOLERANCE = 0.01
+# THD sums the second to the ninth harmonic
+THD_HARMONICS = 9
 
 SUPPLY_WINDOW_S = 10e-6
 
@@ -260,12 +262,15 @@ def harmonic_amplitudes(time, signal, frequency, periods, harmonics):
 def hd3(folder):
     check_alive(folder)
     time, out = read_vectors(folder, "hd3.txt", "time", "out")
-    fundamental, third = harmonic_amplitudes(time, out, HD3_FREQUENCY_HZ, HD3_PERIODS, (1, 3))
+    amplitudes = harmonic_amplitudes(time, out, HD3_FREQUENCY_HZ, HD3_PERIODS, range(1, THD_HARMONICS + 1))
+    fundamental, second, third = amplitudes[:3]
 
     figures = {"fund_vpk": fundamental}
-    # HD3 only at the specified swing, since a weak tone reads low
+    # distortion only at the specified swing, since a weak tone reads low
     if abs(fundamental - HD3_FUNDAMENTAL_V) <= HD3_FUNDAMENTAL_TOLERANCE * HD3_FUNDAMENTAL_V:
         figures["hd3_dbc"] = 20 * np.log10(third / fundamental)
+        figures["hd2_dbc"] = 20 * np.log10(second / fundamental)
+        figures["thd_dbc"] = 10 * np.log10(np.sum(np.square(amplitudes[1:])) / fundamental ** 2)
     return figures
 
 

@@ -427,6 +427,29 @@ def test_hd3_floor_of_a_pure_tone(tmp_path, monkeypatch, capsys):
     assert figures["hd3_dbc"] <= -140
 
 
+@pytest.mark.parametrize("levels_dbc", [
+    {2: -70.0, 3: -85.0, 5: -95.0, 9: -100.0},
+    {2: -90.0, 3: -75.0, 4: -80.0, 7: -88.0},
+])
+def test_hd2_and_thd_known_harmonics(tmp_path, monkeypatch, capsys, levels_dbc):
+    time = np.arange(24001) * 10e-9
+    angle = 2 * np.pi * 50e3 * time
+    out = 0.9 + 0.4 * np.sin(angle)
+    for harmonic, level in levels_dbc.items():
+        out += 0.4 * 10 ** (level / 20) * np.sin(harmonic * angle + 0.3 * harmonic)
+    # the tenth harmonic lies outside THD's sum
+    out += 0.04 * np.sin(10 * angle)
+    write_alive(tmp_path)
+    write_table(tmp_path / "hd3.txt", ("time", time), ("out", out))
+    code, figures, _ = run("hd3", tmp_path, monkeypatch, capsys)
+
+    thd = 10 * math.log10(sum(10 ** (level / 10) for level in levels_dbc.values()))
+    assert code == 0
+    assert figures["hd2_dbc"] == pytest.approx(levels_dbc[2], abs=0.05)
+    assert figures["hd3_dbc"] == pytest.approx(levels_dbc[3], abs=0.05)
+    assert figures["thd_dbc"] == pytest.approx(thd, abs=0.05)
+
+
 def test_hd3_weak_tone_prints_no_hd3(tmp_path, monkeypatch, capsys):
     write_alive(tmp_path)
     write_tone(tmp_path, fundamental=0.2, hd3_dbc=-80)
@@ -457,9 +480,9 @@ def test_hd3_floor_of_the_bench_settings(tmp_path):
     ngspice(tmp_path / "hd3_floor.sp", tmp_path)
 
     time, out = measure.read_vectors(tmp_path, "hd3.txt", "time", "out")
-    fundamental, third = measure.harmonic_amplitudes(time, out, 50e3, 8, (1, 3))
+    fundamental, *harmonics = measure.harmonic_amplitudes(time, out, 50e3, 8, range(1, measure.THD_HARMONICS + 1))
     assert fundamental == pytest.approx(0.4, rel=0.01)
-    assert 20 * math.log10(third / fundamental) <= -120
+    assert max(20 * math.log10(amplitude / fundamental) for amplitude in harmonics) <= -120
 
 
 # Offset
