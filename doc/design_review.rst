@@ -161,8 +161,8 @@ sign-off tool's fault runner and the kit's Magic generator.
      - The extraction renumbers devices, so the headroom bench, which reads
        ``@m.xdut.xamp.xnbias...[vds]``, would find no device and stop ``make test``.
      - minor
-     - The headroom test and ``make headroom`` simulate the schematic. The extraction holds
-       capacitance only, so the operating point is the same.
+     - The headroom test and ``make headroom`` simulate the schematic. The amplifier and the
+       reference are extracted with capacitance only, so their operating point is the same.
      - tests/test_headroom.py
    * - 13
      - A single 38 x 38 um MIM capacitor is clamped by the kit's generator to 30 x 30 um
@@ -172,3 +172,55 @@ sign-off tool's fault runner and the kit's Magic generator.
      - The Miller capacitor is four 19 x 19 um units, written as four instances in the
        schematic and drawn as four units.
      - lvs of jarlin_amp (signoff/jarlin_amp.toml); pm row on the extracted netlist.
+
+Review of the finished core
+---------------------------
+
+With every row of the specification signed off, the finished core was read once more, with the
+extracted netlists, the run folders of the hd3, noise, loop and model benches, and hand decks at
+the crossings. Four of its cases concern the core as it stands. The others concern the enable pin
+and are taken with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - Capacitance-only extraction hides the network's wire resistance, which sits in series
+       with R1 (2.5 kOhm), where 25 Ohm is 1% of gain. Extracted with resistance, the network
+       as first drawn gave R2/R1 = 19.957 (0.21% against the network row's 0.1%) and the
+       whole circuit's gain fell from 19.970 to 19.928 at tt.
+     - serious
+     - The network is extracted with resistance in its own configuration and in the whole
+       circuit's. Its wiring was redrawn so that every unit has the same terminal wiring and
+       the tracks that carry R1's current are wide and short (Design notes, Layout).
+     - ratio row of jarlin_rnet on the network extracted with resistance; gain and
+       gain_mismatch rows of the whole circuit, which simulate the same extraction.
+   * - 19
+     - The model bench ran ngspice without the kit's compatibility settings, so its operating
+       point stopped at ss_cold on the BSIM4 parameter check, and the design notes blamed
+       .noise.
+     - serious
+     - The model bench writes the kit's two lines beside the thread count in each run
+       folder's start-up file, and the model runs at every corner.
+     - project row model_hd3_corners (the model's HD3 against the transistors within 3 dB at
+       every corner); tests/test_model.py.
+   * - 20
+     - The worst HD3 sits at a crossing, not at a sign-off corner (1.71 V and 85 C, where the
+       output PMOS has the least headroom), and the crossings had no HD3.
+     - minor
+     - ``make crossings`` runs the hd3 bench, and the datasheet states the worst HD3 over the
+       crossings.
+     - Crossings, hd3 column.
+   * - 21
+     - HD2 is larger than HD3 and was not reported.
+     - minor
+     - The hd3 bench prints HD2 and THD (second to ninth harmonic) beside HD3, and the
+       datasheet states them at the three corners.
+     - hd3 bench; tests/test_measure.py (known harmonics in both orders of size, and the
+       bench settings' floor on every harmonic up to the ninth).
