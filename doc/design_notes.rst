@@ -228,8 +228,41 @@ X from the simplified model
    netlist gives 2.42 and 2.75. The two forms differ by the e^-2X terms at these X. Both sit
    near the second null of F3 and far from the first.
 
-.noise stops at ss_cold
-   At ss_cold ngspice's BSIM4 parameter check stops the noise analysis on the kit's pfet_01v8
-   (Pclm comes out negative at -40 C) after the operating point has passed, so the model bench
-   fails there. The model's rows and the noise row are at tt, where this does not happen. At
-   ff_hot the model gives -93.1 dBc against the transistors' -91.1 dBc.
+The model bench ran without the kit's settings
+   The model bench starts ngspice itself, and the .spiceinit that it wrote in each run folder
+   held only ``set num_threads=1``. Its decks therefore ran without the kit's
+   ``set ngbehavior=hsa`` and ``set ng_nomodcheck``, which every other deck gets from signoff,
+   and at ss_cold the BSIM4 parameter check stopped the operating point on the start-up
+   pull-up's pfet_01v8 ("Pclm = -0.00102272 is not positive"), so the bench failed there. We had
+   blamed .noise for this in an earlier note. The ss_cold operating-point deck, rerun by hand in
+   a copy of its run folder with only the one-thread line, still stops with that message. The
+   bench now copies the set lines of the kit's own spinit beside the one-thread line, and fails
+   when it finds no kit settings. With them the model runs at every corner, and a project row
+   holds its HD3 within 3 dB of the transistors' at each one. From
+   ``signoff sim signoff/jarlin.toml model --corner tt`` (then ``ss_cold`` and ``ff_hot``),
+   extracted, with the network's wire resistance:
+
+   ====================================  =========  =========  =========
+   Figure                                tt         ss_cold    ff_hot
+   ====================================  =========  =========  =========
+   HD3 of the model                      -87.9 dBc  -85.4 dBc  -93.1 dBc
+   HD3 of the transistors                -87.7 dBc  -84.8 dBc  -91.2 dBc
+   HD3 error                             0.20 dB    0.59 dB    1.88 dB
+   Gain error                            -0.32%     -0.29%     -0.41%
+   Offset sigma                          0.39 mV    0.39 mV    0.38 mV
+   Input noise at 10 kHz (nV/rtHz)       17.9       16.7       18.2
+   X of the output PMOS                  2.78       2.78       2.84
+   ====================================  =========  =========  =========
+
+   Most of the gain error is the network's own ratio, 19.957 at tt (0.21% low), from the wire
+   resistance in series with R1.
+
+The network's wire resistance hid its units
+   The bench finds each unit of R1a, R1b, R2a and R2b by tracing the network's netlist from the
+   ports through its inner nets by name. Extracted with resistance, each net comes in pieces
+   joined by wire resistors, and Magic names each piece after its net and a suffix, as
+   ``N__label0xt2`` or ``net_13_23_44_2__a_2646_8840t0``. The exact names then matched no port,
+   and on the model bench's netlist the trace found no unit, so the noise table would have put
+   all of the network's 9.4 nV/rtHz at tt under its dummies. A node now counts as the net before
+   its first ``__``, which finds the 4, 4, 5 and 5 units again, the wire resistors are a group
+   of their own (0.66 nV/rtHz at tt), and the bench fails when a string has no unit.

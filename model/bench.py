@@ -81,12 +81,16 @@ def amplifier_devices(netlist_path):
 
 
 def network_elements(netlist_path):
-    """Each resistor unit of jarlin_rnet by its element, traced from the ports through the inner nets."""
-    units = [(words[0].lower(), words[1], words[2]) for words in subcircuit_lines(netlist_path, "jarlin_rnet")
-             if words[0].lower().startswith("x")]
-    ports = {"VINP", "VINN", "VREF", "P", "N", "OUT", "VSS"}
-    elements = {}
-    for name, start in (("R2a", "OUT"), ("R2b", "VREF"), ("R1a", "VINN"), ("R1b", "VINP")):
+    """Each resistor unit of jarlin_rnet by its element, traced from the ports through the inner nets.
+
+    The wire resistors of an extraction with resistance are the network's wiring.
+    """
+    lines = subcircuit_lines(netlist_path, "jarlin_rnet")
+    units = [(words[0].lower(), net_name(words[1]), net_name(words[2]))
+             for words in lines if words[0].lower().startswith("x")]
+    ports = {"vinp", "vinn", "vref", "p", "n", "out", "vss"}
+    elements = {words[0].lower(): "network wiring" for words in lines if words[0].lower().startswith("r")}
+    for name, start in (("R2a", "out"), ("R2b", "vref"), ("R1a", "vinn"), ("R1b", "vinp")):
         nets = {start}
         grown = True
         while grown:
@@ -96,7 +100,18 @@ def network_elements(netlist_path):
                     elements[unit] = name
                     nets |= {net for net in (first, second) if net not in ports}
                     grown = True
+        if name not in elements.values():
+            raise BadRun(f"No unit of {name} is connected to {start.upper()} in the netlist's jarlin_rnet.")
     return elements
+
+
+def net_name(node):
+    """The net that a node belongs to.
+
+    An extraction with wire resistance splits a net into pieces joined by wire resistors, and
+    Magic names each piece after its net, as N__label0xt2 or net_13_23_44_2__a_2646_8840t0.
+    """
+    return node.split("__")[0].lower()
 
 
 def device_lines(devices):
@@ -127,13 +142,29 @@ def compose(template, env, params=None, devices=None):
     return "\n".join(head + body) + "\n"
 
 
+def spiceinit():
+    """The start-up file of a run folder: one thread, and the kit's own settings.
+
+    ngspice never reads the kit's spinit by itself, so we copy its set lines (ngbehavior=hsa,
+    ng_nomodcheck) as signoff does for every deck. Without them the decks run under another
+    compatibility mode, and the BSIM4 parameter check stops the operating point at -40 C.
+    """
+    path = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "ngspice" / "spinit"
+    if not os.environ.get("PDK_ROOT") or not path.is_file():
+        raise BadRun(f"The kit's ngspice start-up file {path} is missing, so the model bench has no kit settings.")
+    settings = [line.strip() for line in path.read_text().splitlines() if line.split()[:1] == ["set"]]
+    if not settings:
+        raise BadRun(f"The kit's ngspice start-up file {path} sets nothing.")
+    return "\n".join(["set num_threads=1"] + settings) + "\n"
+
+
 def simulate(name, deck, base):
     """Run one deck in its own folder; a failed run raises BadRun."""
     folder = base / name
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("*.txt"):
         old.unlink()
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text(spiceinit())
     (folder / f"{name}.sp").write_text(deck)
     try:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,

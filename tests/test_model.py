@@ -1,6 +1,7 @@
 """Known-answer tests of the Jarlin model and its bench's readers."""
 
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -191,3 +192,75 @@ def test_garbled_noise_summary_fails(tmp_path):
     (tmp_path / "noise.txt").write_text("frequency onoise_spectrum\n1e4 x\n")
     with pytest.raises(BadRun):
         bench.read_summary(tmp_path, "noise.txt")
+
+
+# Start-up file of the run folders
+
+def test_spiceinit_holds_the_kits_settings():
+    lines = bench.spiceinit().splitlines()
+    assert lines[0] == "set num_threads=1"
+    assert "set ngbehavior=hsa" in lines
+    assert "set ng_nomodcheck" in lines
+
+
+def test_spiceinit_copies_the_kits_set_lines(tmp_path, monkeypatch):
+    spinit = tmp_path / "sky130A" / "libs.tech" / "ngspice" / "spinit"
+    spinit.parent.mkdir(parents=True)
+    spinit.write_text("* a kit of our own\nset ngbehavior=hs\n\nset ng_nomodcheck\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert bench.spiceinit() == "set num_threads=1\nset ngbehavior=hs\nset ng_nomodcheck\n"
+
+
+def test_simulate_writes_the_spiceinit(tmp_path, monkeypatch):
+    written = {}
+
+    def ngspice(command, cwd, **options):
+        written["spiceinit"] = (Path(cwd) / ".spiceinit").read_text()
+        return subprocess.CompletedProcess(command, 0, "", "")
+
+    monkeypatch.setattr(bench.subprocess, "run", ngspice)
+    bench.simulate("operating_point", "* deck\n.end\n", tmp_path)
+    assert written["spiceinit"].splitlines() == ["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"]
+
+
+def test_spiceinit_without_the_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(BadRun):
+        bench.spiceinit()
+    spinit = tmp_path / "sky130A" / "libs.tech" / "ngspice" / "spinit"
+    spinit.parent.mkdir(parents=True)
+    spinit.write_text("* ngspice initialization\n")
+    with pytest.raises(BadRun):
+        bench.spiceinit()
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(BadRun):
+        bench.spiceinit()
+
+
+# Network units by their nets
+
+NETWORK_CASES = ROOT / "tests" / "cases" / "rnet_names"
+
+
+@pytest.mark.parametrize("form, names", [
+    ("schematic", ["xdummy_1", "xr1a_1", "xr2a_1", "xr1b_1", "xr2b_1", "xr1a_2", "xr2a_2", "xr1b_2", "xr2b_2"]),
+    ("extracted", [f"x{index}" for index in range(9)]),
+])
+def test_network_units_traced_in_both_forms(form, names):
+    elements = bench.network_elements(NETWORK_CASES / f"{form}.spice")
+    groups = [None, "R1a", "R2a", "R1b", "R2b", "R1a", "R2a", "R1b", "R2b"]
+    expected = {name: group for name, group in zip(names, groups) if group}
+    assert {name: group for name, group in elements.items() if group != "network wiring"} == expected
+    wiring = [name for name, group in elements.items() if group == "network wiring"]
+    assert sorted(wiring) == ([] if form == "schematic" else sorted(f"rw{index}" for index in range(15)))
+
+
+def test_network_without_a_unit_fails(tmp_path):
+    lines = (NETWORK_CASES / "extracted.spice").read_text().splitlines()
+    netlist = tmp_path / "jarlin_rnet.spice"
+    netlist.write_text("\n".join(line for line in lines if not line.startswith(("X3 ", "X7 "))) + "\n")
+    with pytest.raises(BadRun):
+        bench.network_elements(netlist)
+    netlist.write_text(".subckt jarlin_amp INP INN OUT\n.ends\n")
+    with pytest.raises(BadRun):
+        bench.network_elements(netlist)
