@@ -9,7 +9,10 @@ CROSSING_RUNS := jarlin.transfer jarlin.startup jarlin.loop jarlin.headroom jarl
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all transfer test signoff headroom rnet layout crossings plots clean FORCE
+# loads on OUT of the load sweep, outside CI
+CLOADS := 10p,22p,33p,47p,68p,100p,150p,220p
+
+.PHONY: all transfer test signoff headroom rnet layout crossings cload plots clean FORCE
 
 all: transfer
 
@@ -28,6 +31,16 @@ plots:
 
 headroom:
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) headroom --corner $$corner --schematic || exit 1; done
+
+# The loop bench over the loads at each corner, and the largest load at 45 degrees. signoff sim exits
+# non-zero when a load misses the pm rows, which the sweep expects, so the script reads every load's line.
+cload: layout
+	@mkdir -p build/cload
+	@for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) loop --corner $$corner --at cload=$(CLOADS) -j 2 --out build/cload/$$corner >build/cload/$$corner.txt 2>&1; \
+	    echo "exit $$? of signoff sim $(CONFIG) loop --corner $$corner --at cload=$(CLOADS)" >>build/cload/$$corner.txt; \
+	done
+	python3 scripts/largest_load.py --loads $(CLOADS) $(CORNERS:%=build/cload/%.txt)
 
 rnet: spice/jarlin_rnet.spice
 

@@ -1,6 +1,8 @@
 * Jarlin loop bench: loop gain broken at the amplifier output, with the feedback network and full load
 .include ../spice/jarlin.spice
 
+.param cload=10p
+
 * the top level, opened between the amplifier output amp_out and OUT
 xref vdd 0 ibp ibn jarlin_ref
 xamp vdd 0 p n amp_out ibp ibn jarlin_amp
@@ -18,7 +20,7 @@ rinn inn_src vinn 1
 
 * ADC load
 rload out 0 10k
-cload out 0 10p
+cload out 0 {cload}
 
 * core current of the reference, from a replica of its degeneration resistor at the same voltage
 breplica replica 0 v = v(xref.degen)

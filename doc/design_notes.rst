@@ -161,6 +161,21 @@ The alive window read through a nominal resistor
    reads 3.61 uA, half of the 7.20 uA IBP that the reference's own bench measures with
    ammeters.
 
+Supply rejection from OUT itself lost digits
+   The first psrr deck echoed OUT at 1.71 V and 1.98 V, which ngspice prints to six digits
+   (0.89974 V and 0.899699 V at tt, extracted). That resolves the 41 uV change over the supply
+   range only to 1 uV, 2.5% of the figure, and a part with better rejection would lose more. The
+   psrr and cmrr decks now echo OUT - VREF in mV, which keeps six digits of the change itself,
+   and the tt figure reads -0.0075561 mV/V (``signoff sim signoff/jarlin.toml psrr --corner
+   tt``, extracted). The operating points of both decks run at reltol 1e-6, which gave the same
+   figure as the default tolerance at tt.
+
+Each signoff sim empties its run folder
+   Running the loop bench at ss_cold removed the tt folder that the run before had left, so a
+   plot of three corners cannot come from three plain runs. The single-bench runs behind the
+   rejection plot each get their own folder with ``--out``, and scripts/plot_datasheet.py takes
+   each corner from whichever of its folders holds it.
+
 HD3 numerical floor
    A known-answer circuit of kit resistors at the hd3 bench's settings reads -194 dBc. On the
    whole circuit at tt, HD3 reads -88.415 dBc at reltol 1e-6 with a 10 ns step, -88.410 dBc at

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import (GAIN, HD3_FREQUENCY_HZ, STARTUP_FILES, BadRun, loop,  # noqa: E402
+from measure import (GAIN, HD3_FREQUENCY_HZ, REJECTION_CURVE, STARTUP_FILES, BadRun, loop,  # noqa: E402
                      read_vectors, require_complex, require_increasing, tian_loop_gain)
 
 DEFAULT_ROOT = ROOT / "build/signoff/jarlin"
@@ -36,28 +36,51 @@ HD3_SWING_VPP = 0.8
 MODEL_LOGS = ("command.log", "run.log")
 TRANSISTOR_HD3 = re.compile(r"(?m)^\s*hd3_transistor_dbc\s*=\s*(\S+)\s*$")
 
+# Rejection limits: 100 kHz supply rejection, and the common-mode one at DC (1 mV/V)
+PSRR_LIMIT_DB = 40.0
+PSRR_FREQUENCY_HZ = 100e3
+CMRR_LIMIT_DB = 60.0
+
 MAX_PNG_BYTES = 150_000
 
-PLOTS = ("gain", "noise", "loop", "startup", "hd3")
+PLOTS = ("gain", "noise", "loop", "startup", "hd3", "rejection")
 
 
 # Run folders
 
-def bench_root(roots, bench):
-    """The one root under which the bench ran."""
+def bench_roots(roots, bench):
+    """The roots under which the bench ran."""
     found = [root for root in roots if (root / "spec" / bench).is_dir()]
     if not found:
         raise BadRun(f"No run of the {bench} bench under {', '.join(str(root) for root in roots)}.")
+    return found
+
+
+def one_root(found, bench, what):
     if len(found) > 1:
-        raise BadRun(f"The {bench} bench ran under both {found[0]} and {found[1]}, so give only one of them.")
+        raise BadRun(f"The {bench} bench ran under both {found[0]} and {found[1]} ({what}), so give only one of them.")
     return found[0]
 
 
 def run_folder(roots, bench, corner):
-    folder = bench_root(roots, bench) / "spec" / bench / corner
-    if not folder.is_dir():
-        raise BadRun(f"{folder} is missing, so the {bench} bench has not run at {corner}.")
-    return folder
+    """The bench's run folder at the corner. Each corner may come from its own root, as signoff sim leaves them."""
+    found = bench_roots(roots, bench)
+    holding = [root for root in found if (root / "spec" / bench / corner).is_dir()]
+    if not holding:
+        raise BadRun(f"{found[0] / 'spec' / bench / corner} is missing, so the {bench} bench has not run at {corner}.")
+    return one_root(holding, bench, f"at {corner}") / "spec" / bench / corner
+
+
+def sample_folders(roots, bench, corner):
+    """The run folders of the bench's mismatch samples at the corner, in sample order."""
+    pattern = re.compile(rf"^{re.escape(corner)}_sample_(\d+)$")
+    found = bench_roots(roots, bench)
+    holding = [root for root in found if any(pattern.match(path.name) for path in (root / "spec" / bench).iterdir())]
+    if not holding:
+        raise BadRun(f"No mismatch sample of the {bench} bench at {corner} under {', '.join(str(root) for root in found)}.")
+    folder = one_root(holding, bench, f"its samples at {corner}") / "spec" / bench
+    samples = [(int(match[1]), path) for path in folder.iterdir() if (match := pattern.match(path.name)) and path.is_dir()]
+    return [path for _, path in sorted(samples)]
 
 
 def vectors(folder, file_name, *names):
@@ -117,6 +140,22 @@ def read_startup(folder):
         rising(folder, file_name, "time", time)
         ramps.append((time, out, vref + GAIN * vd))
     return ramps
+
+
+def read_rejection(folder):
+    """Frequency and rejection in dB, as the psrr and cmrr benches write them."""
+    frequency, rejection = vectors(folder, REJECTION_CURVE, "frequency", "rejection_db")
+    rising(folder, REJECTION_CURVE, "frequency", frequency)
+    return frequency, rejection
+
+
+def worst_and_typical(curves):
+    """Indexes of the curve lowest at the first frequency and of the median one there."""
+    if not curves:
+        raise BadRun("There is no rejection curve to rank.")
+    start = [rejection[0] for _, rejection in curves]
+    order = sorted(range(len(curves)), key=lambda index: start[index])
+    return order[0], order[len(order) // 2]
 
 
 # Model readers
@@ -319,10 +358,39 @@ def plot_hd3(plt, model, out):
     plt.close(figure)
 
 
+def plot_rejection(plt, roots, out):
+    psrr = {corner: read_rejection(run_folder(roots, "psrr", corner)) for corner in CORNERS}
+    samples = [read_rejection(folder) for folder in sample_folders(roots, "cmrr", "tt")]
+    worst, typical = worst_and_typical(samples)
+
+    figure, (left, right) = plt.subplots(1, 2, figsize=(9.6, 3.6), sharey=True, layout="constrained")
+    for corner, (frequency, rejection) in psrr.items():
+        left.semilogx(frequency, rejection, color=COLOURS[corner], label=corner)
+    left.axhline(PSRR_LIMIT_DB, color="tab:red", linestyle="--", linewidth=1, label="limit at 100 kHz")
+    left.axvline(PSRR_FREQUENCY_HZ, color="grey", linestyle=":", linewidth=1)
+    left.set_title("Supply rejection, extracted")
+    left.set_ylabel("Input-referred rejection (dB)")
+
+    for index, (frequency, rejection) in enumerate(samples):
+        if index not in (worst, typical):
+            right.semilogx(frequency, rejection, color="lightgrey", linewidth=0.6)
+    right.semilogx(*samples[typical], color="tab:blue", label="median sample at 10 Hz")
+    right.semilogx(*samples[worst], color="black", label="worst sample at 10 Hz")
+    right.axhline(CMRR_LIMIT_DB, color="tab:red", linestyle="--", linewidth=1, label="limit at DC")
+    right.set_title(f"Common-mode rejection, {len(samples)} mismatch samples at tt, extracted", fontsize=10)
+    for axes in (left, right):
+        axes.set_xlabel("Frequency (Hz)")
+        axes.grid(True, which="both", alpha=0.3)
+        axes.legend(fontsize=8)
+    save(figure, out / "rejection.png", "rejection.txt of the psrr bench at tt, ss_cold and ff_hot and of the cmrr bench's samples at tt")
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("roots", nargs="*", type=Path, default=[DEFAULT_ROOT],
-                        help="output folders of signoff run or signoff sim, each holding spec/BENCH/CORNER "
+                        help="output folders of signoff run or signoff sim, each holding spec/BENCH/CORNER, "
+                             "and a bench's corners may come from separate folders "
                              f"(default {DEFAULT_ROOT.relative_to(ROOT)})")
     parser.add_argument("--model", type=Path, help="the model bench's run folder (default spec/model/tt under the roots)")
     parser.add_argument("--out", type=Path, default=DEFAULT_OUT, help="folder for the PNG files")
@@ -349,6 +417,8 @@ def main(argv=None):
             plot_startup(plt, roots, out)
         if "hd3" in arguments.only:
             plot_hd3(plt, model, out)
+        if "rejection" in arguments.only:
+            plot_rejection(plt, roots, out)
     except BadRun as reason:
         print(f"plot_datasheet.py: {reason}", file=sys.stderr)
         return 1

@@ -651,3 +651,156 @@ def test_dead_headroom_run_prints_nothing(tmp_path, monkeypatch, capsys):
     write_alive(tmp_path, iref_ua=(0.01,))
     write_headroom(tmp_path, [("42.5m", "xamp.xtail", 0.31)])
     assert_fails("headroom", tmp_path, monkeypatch, capsys)
+
+
+# Rejection
+
+SUPPLY_ENDS = ((1.71, 0.2), (1.98, -0.07))
+COMMON_MODE_ENDS = ((0.02, -1.0), (0.065, 0.35))
+REJECTION_FREQUENCY = np.logspace(1, 7, 121)
+
+
+def source_gain(frequency):
+    """OUT per volt of the source: 0.1 mV/V at low frequency, a zero at 1 kHz."""
+    return 1e-4 * (1 + 1j * frequency / 1e3)
+
+
+def write_rejection(folder, bench, ends, out_error_mv=(1.0,), swapped=False, frequency=REJECTION_FREQUENCY):
+    """A rejection run: the corner's point and the range's two ends alive, the ends' OUT and both ac runs."""
+    ends_file, source = {"psrr": ("supply_ends.txt", "vdd"), "cmrr": ("cm_ends.txt", "cm")}[bench]
+    end_errors = [error for _, error in ends]
+    write_alive(folder, iref_ua=(5.0, 5.0, 5.0), out_error_mv=tuple(out_error_mv) + tuple(end_errors))
+    (folder / ends_file).write_text(f"{source} out_error_mv\n" + "".join(f"{value:g} {error:g}\n" for value, error in ends))
+    out_source = source_gain(frequency)
+    out_diff = 20 / (1 + 1j * frequency / 2e6)
+    if swapped:
+        out_source, out_diff = out_diff, out_source
+    write_table(folder / f"{bench}.txt", ("frequency", frequency), ("out_source", out_source), ("out_diff", out_diff))
+
+
+def expected_rejection_db(frequency):
+    return 20 * np.log10(np.abs(20 / (1 + 1j * frequency / 2e6) / source_gain(frequency)))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_psrr_known_answer(tmp_path, monkeypatch, capsys, order):
+    # OUT falls by 0.27 mV over the 0.27 V range, so the input moves by -13.5 uV: -0.05 mV/V
+    write_rejection(tmp_path, "psrr", SUPPLY_ENDS[::order])
+    code, figures, _ = run("psrr", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["dc_mv_per_v"] == pytest.approx(-0.05, rel=1e-4)
+    assert figures["rejection_10_db"] == pytest.approx(expected_rejection_db(10.0), abs=1e-3)
+    assert figures["rejection_100k_db"] == pytest.approx(expected_rejection_db(100e3), abs=0.01)
+    assert figures["rejection_100k_db"] == pytest.approx(66.01, abs=0.01)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_cmrr_known_answer(tmp_path, monkeypatch, capsys, order):
+    # OUT rises by 1.35 mV over the 45 mV range: +1.5 mV/V at the input
+    write_rejection(tmp_path, "cmrr", COMMON_MODE_ENDS[::order], out_error_mv=(-150.0,))
+    code, figures, _ = run("cmrr", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["dc_mv_per_v"] == pytest.approx(1.5, rel=1e-4)
+    assert figures["rejection_10_db"] == pytest.approx(106.02, abs=0.01)
+
+
+def test_rejection_curve_is_written(tmp_path, monkeypatch, capsys):
+    write_rejection(tmp_path, "psrr", SUPPLY_ENDS)
+    run("psrr", tmp_path, monkeypatch, capsys)
+    frequency, rejection = measure.read_vectors(tmp_path, measure.REJECTION_CURVE, "frequency", "rejection_db")
+    assert frequency == pytest.approx(REJECTION_FREQUENCY)
+    assert rejection == pytest.approx(expected_rejection_db(REJECTION_FREQUENCY), abs=1e-5)
+
+
+def test_rejection_with_swapped_runs_fails(tmp_path, monkeypatch, capsys):
+    write_rejection(tmp_path, "psrr", SUPPLY_ENDS, swapped=True)
+    assert_fails("psrr", tmp_path, monkeypatch, capsys)
+
+
+@pytest.mark.parametrize("bench, ends", [
+    ("psrr", ((1.71, 0.2),)),
+    ("psrr", ((1.8, 0.2), (1.98, -0.07))),
+    ("psrr", ((1.71, 0.2), (1.98, -0.07), (1.8, 0.1))),
+    ("cmrr", ((0.0425, -1.0), (0.065, 0.35))),
+])
+def test_rejection_at_wrong_ends_fails(tmp_path, monkeypatch, capsys, bench, ends):
+    write_rejection(tmp_path, bench, ends)
+    # alive.txt keeps three rows, so that only the ends file is wrong
+    write_alive(tmp_path, iref_ua=(5.0, 5.0, 5.0), out_error_mv=(1.0, 1.0, 1.0))
+    assert_fails(bench, tmp_path, monkeypatch, capsys)
+
+
+def test_rejection_needs_three_alive_points(tmp_path, monkeypatch, capsys):
+    write_rejection(tmp_path, "psrr", SUPPLY_ENDS)
+    write_alive(tmp_path)
+    assert_fails("psrr", tmp_path, monkeypatch, capsys)
+
+
+@pytest.mark.parametrize("missing", ["run.log", "alive.txt", "supply_ends.txt", "psrr.txt"])
+def test_rejection_missing_file_fails(tmp_path, monkeypatch, capsys, missing):
+    write_rejection(tmp_path, "psrr", SUPPLY_ENDS)
+    (tmp_path / missing).unlink()
+    assert_fails("psrr", tmp_path, monkeypatch, capsys)
+    assert not (tmp_path / measure.REJECTION_CURVE).exists()
+
+
+@pytest.mark.parametrize("file_name, text", [
+    ("supply_ends.txt", ""),
+    ("supply_ends.txt", "vdd out_error_mv\n"),
+    ("supply_ends.txt", "vdd out_error_mv\n1.71 0.2\n1.98\n"),
+    ("supply_ends.txt", "vdd out_error_mv\n1.71 0.2\n1.98 x\n"),
+    ("supply_ends.txt", "vdd out\n1.71 0.2\n1.98 -0.07\n"),
+    ("psrr.txt", " frequency out_source out_source out_diff out_diff\n 10 1e-4 0 20 0\n 1e5 1e-2\n"),
+    ("psrr.txt", " frequency out_source out_diff\n 10 1e-4 20\n 1e7 1e-2 20\n"),
+    ("psrr.txt", " frequency out_source out_source out_diff out_diff\n 1e7 1e-4 0 20 0\n 10 1e-2 0 20 0\n"),
+    ("psrr.txt", " frequency out_source out_source out_diff out_diff\n 10 0 0 20 0\n 1e7 1e-2 0 20 0\n"),
+])
+def test_garbled_rejection_file_fails(tmp_path, monkeypatch, capsys, file_name, text):
+    write_rejection(tmp_path, "psrr", SUPPLY_ENDS)
+    (tmp_path / file_name).write_text(text)
+    assert_fails("psrr", tmp_path, monkeypatch, capsys)
+
+
+def test_rejection_outside_the_sweep_fails(tmp_path, monkeypatch, capsys):
+    write_rejection(tmp_path, "psrr", SUPPLY_ENDS, frequency=np.logspace(1, 4.9, 60))
+    assert_fails("psrr", tmp_path, monkeypatch, capsys)
+
+
+@pytest.mark.parametrize("bench, iref_ua, out_error_mv", [
+    ("psrr", (5.0, 0.01, 5.0), (1.0, 1.0, 1.0)),
+    ("psrr", (5.0, 5.0, 5.0), (1.0, 1.0, 16.0)),
+    ("cmrr", (5.0, 5.0, 0.0), (1.0, 1.0, 1.0)),
+    ("cmrr", (5.0, 5.0, 5.0), (-250.0, 1.0, 1.0)),
+])
+def test_dead_rejection_run_prints_nothing(tmp_path, monkeypatch, capsys, bench, iref_ua, out_error_mv):
+    write_rejection(tmp_path, bench, SUPPLY_ENDS if bench == "psrr" else COMMON_MODE_ENDS)
+    write_alive(tmp_path, iref_ua=iref_ua, out_error_mv=out_error_mv)
+    assert_fails(bench, tmp_path, monkeypatch, capsys)
+
+
+def ideal_source_gain(frequency):
+    """OUT per volt of supply of tests/cases/rejection_harness.sp, from its element values."""
+    high_pass = 2j * np.pi * frequency * 15.9155e3 * 1e-9
+    return -0.4e-3 + 4e-3 * high_pass / (1 + high_pass)
+
+
+@pytest.mark.parametrize("bench", ["psrr", "cmrr"])
+def test_rejection_decks_on_an_ideal_core_in_ngspice(tmp_path, monkeypatch, capsys, bench):
+    # The bench's own deck, with the core and harness replaced by an ideal stand-in
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    includes = ".include ../spice/jarlin.spice\n.include harness.inc\n"
+    assert includes in deck
+    shutil.copy(CASES / "rejection_harness.sp", tmp_path)
+    (tmp_path / f"{bench}.sp").write_text(deck.replace(includes, ".include rejection_harness.sp\n"))
+    ngspice(tmp_path / f"{bench}.sp", tmp_path)
+    code, figures, _ = run(bench, tmp_path, monkeypatch, capsys)
+    assert code == 0
+
+    if bench == "psrr":
+        assert figures["dc_mv_per_v"] == pytest.approx(-0.02, rel=1e-3)
+        for name, frequency in measure.REJECTION_FREQUENCIES_HZ.items():
+            expected = 20 * math.log10(20 / abs(ideal_source_gain(frequency)))
+            assert figures[name] == pytest.approx(expected, abs=0.01)
+    else:
+        assert figures["dc_mv_per_v"] == pytest.approx(0.1, rel=1e-3)
+        assert figures["rejection_10_db"] == pytest.approx(80.0, abs=0.01)

@@ -228,3 +228,86 @@ def test_missing_or_garbled_transistor_hd3_fails(tmp_path, text):
         (tmp_path / "command.log").write_text(text)
     with pytest.raises(BadRun):
         plot_datasheet.read_transistor_hd3(tmp_path)
+
+
+# Rejection
+
+def test_run_folder_of_each_corner_from_its_own_root(tmp_path):
+    for corner in ("tt", "ff_hot"):
+        (tmp_path / f"psrr_{corner}" / "spec" / "psrr" / corner).mkdir(parents=True)
+    roots = [tmp_path / "psrr_tt", tmp_path / "psrr_ff_hot"]
+    assert plot_datasheet.run_folder(roots, "psrr", "ff_hot") == tmp_path / "psrr_ff_hot" / "spec" / "psrr" / "ff_hot"
+    assert plot_datasheet.run_folder(roots, "psrr", "tt") == tmp_path / "psrr_tt" / "spec" / "psrr" / "tt"
+    with pytest.raises(BadRun, match="not run at ss_cold"):
+        plot_datasheet.run_folder(roots, "psrr", "ss_cold")
+
+
+def test_sample_folders_in_sample_order(tmp_path):
+    bench = tmp_path / "spec" / "cmrr"
+    for name in ("tt_sample_10", "tt_sample_2", "tt_sample_1", "ss_cold_sample_3", "tt"):
+        (bench / name).mkdir(parents=True)
+    (bench / "tt_sample_4").write_text("not a folder")
+    folders = plot_datasheet.sample_folders([tmp_path], "cmrr", "tt")
+    assert [folder.name for folder in folders] == ["tt_sample_1", "tt_sample_2", "tt_sample_10"]
+
+
+def test_bench_without_samples_fails(tmp_path):
+    (tmp_path / "spec" / "cmrr" / "tt").mkdir(parents=True)
+    with pytest.raises(BadRun, match="No mismatch sample"):
+        plot_datasheet.sample_folders([tmp_path], "cmrr", "tt")
+
+
+def test_samples_under_two_roots_fail(tmp_path):
+    for root in ("first", "second"):
+        (tmp_path / root / "spec" / "cmrr" / "tt_sample_1").mkdir(parents=True)
+    with pytest.raises(BadRun, match="ran under both"):
+        plot_datasheet.sample_folders([tmp_path / "first", tmp_path / "second"], "cmrr", "tt")
+
+
+def write_rejection_curve(folder, rejection, frequency=np.logspace(1, 7, 7)):
+    folder.mkdir(parents=True, exist_ok=True)
+    rows = "".join(f"{f:.10e} {r:.6f}\n" for f, r in zip(frequency, rejection))
+    (folder / "rejection.txt").write_text("frequency rejection_db\n" + rows)
+
+
+def test_rejection_curve(tmp_path):
+    frequency = np.logspace(1, 7, 7)
+    rejection = 102 - 20 * np.log10(1 + frequency / 1e3)
+    write_rejection_curve(tmp_path, rejection, frequency)
+    read_frequency, read_rejection = plot_datasheet.read_rejection(tmp_path)
+    assert read_frequency == pytest.approx(frequency)
+    assert read_rejection == pytest.approx(rejection, abs=1e-6)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "frequency rejection_db\n",
+    "frequency rejection_db\n10 102\n100\n",
+    "frequency rejection_db\n10 102\n100 high\n",
+    "frequency rejection_db\n100 102\n10 101\n",
+    "frequency psrr_db\n10 102\n100 101\n",
+    "10 102\n100 101\n",
+])
+def test_garbled_rejection_curve_fails(tmp_path, text):
+    (tmp_path / "rejection.txt").write_text(text)
+    with pytest.raises(BadRun, match=str(tmp_path)):
+        plot_datasheet.read_rejection(tmp_path)
+
+
+def test_missing_rejection_curve_fails(tmp_path):
+    with pytest.raises(BadRun, match="rejection.txt is missing"):
+        plot_datasheet.read_rejection(tmp_path)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_and_typical_sample(order):
+    frequency = np.logspace(1, 7, 7)
+    curves = [(frequency, np.full(7, start)) for start in (90.0, 70.0, 110.0, 80.0, 100.0)][::order]
+    worst, typical = plot_datasheet.worst_and_typical(curves)
+    assert curves[worst][1][0] == 70.0
+    assert curves[typical][1][0] == 90.0
+
+
+def test_worst_of_no_samples_fails():
+    with pytest.raises(BadRun):
+        plot_datasheet.worst_and_typical([])
