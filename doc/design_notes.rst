@@ -50,7 +50,7 @@ A procedure name hid a Magic command
 
 The generators want the device's full name
    ``magic::gencell sky130::pfet_01v8`` stops with "No import routine". The reference's
-   placement procedure adds the sky130_fd_pr__ prefix.
+   placement procedure adds the ``sky130_fd_pr__`` prefix.
 
 Ports labelled beside their tracks
    The reference's IBP and IBN labels were placed at the start of the row, next to their metal2
