@@ -86,6 +86,46 @@ What the extraction adds
    extracted amplifier against the schematic one) the phase margin fell by about 0.8 degrees at
    every corner, to 64.1 degrees at ff_hot.
 
+Wire resistance in series with R1
+   Extracted with resistance (``parasitics = "rc"``), the network's first drawing missed its
+   ratio row, with R2/R1 = 19.957 on both sides at tt. Its VINN, N, VINP and P tracks were 0.4 um
+   of metal2 labelled at their left ends, and they carry R1's current along the row to its four
+   units, so a few ohms sat in series with 2.5 kOhm, where 25 Ohm is 1% of gain. Each unit end
+   had a 0.5 um metal1 stub of its own length with one via, 15 Ohm to 17 Ohm in all.
+
+   The script now gives every unit end the same wiring, so that it scales with the unit and
+   cancels in R2/R1: a metal1 strap as wide as the contact head, landing on its track with a via
+   array of 18 cuts over the whole crossing. The tracks are 2 um wide and packed into four rows a
+   side, longest first, which puts R1's tracks next to the units. Each track is labelled at its
+   middle, where N's drop to the units on either side cancels and VINN's is halved. With the
+   labels at the left ends the mended drawing still read 0.030% at tt.
+
+   Part of the first figure came from the extraction. Magic's resistance extraction starts an
+   unlabelled net at the lower-left corner of its first poly contact, which below the row is a
+   head's far end, and then leaves that head's contact out. Each R2 connection below the row
+   read about 10 Ohm less than one above it (14 Ohm against 23 Ohm in the mended drawing), so R2
+   read about 20 Ohm low, and the mended drawing without inner labels read 0.039% at tt. The
+   script now labels every inner net on its track as well, and the connections below the row
+   read the same as those above. The first drawing with its inner nets labelled reads 0.175% at
+   tt, so its tracks made most of the error.
+
+   ========================================================  =========  =========  =========
+   Extracted with resistance                                 tt         ss_cold    ff_hot
+   ========================================================  =========  =========  =========
+   R2/R1 error of the worse side, first drawing              0.214%     0.195%     0.240%
+   R2/R1 error of the worse side, mended                     0.00047%   0.00043%   0.00053%
+   Closed-loop gain at 1 kHz, first drawing                  19.928     19.934     19.909
+   Closed-loop gain at 1 kHz, mended                         19.970     19.973     19.956
+   Gain with mismatch, mean minus 3 sigma, first drawing     19.829     19.835     19.809
+   Gain with mismatch, mean minus 3 sigma, mended            19.872     19.874     19.857
+   ========================================================  =========  =========  =========
+
+   The ratio rows come from ``signoff run signoff/jarlin_rnet.toml``, which ends SIGNOFF PASS on
+   the mended drawing, and the figures at tt alone from ``signoff sim signoff/jarlin_rnet.toml
+   rnet --corner tt``. The gain rows come from ``signoff sim signoff/jarlin.toml ac --corner
+   CORNER``, whose mismatch form takes 50 samples. The network grew from 2,548 um2 to 2,878 um2
+   and its wiring from 52 fF to 88 fF.
+
 Loop gain below the plan
    The amplifier alone has an open-loop gain of 85.5 dB at tt and 80.8 dB at ff_hot
    (signoff/jarlin_amp.toml, extracted), so the loop gain at 1 kHz is about 900 at tt and 500 at
