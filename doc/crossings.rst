@@ -182,8 +182,7 @@ fs_1v71_hot, on the output PMOS xout with OUT at the top of its swing (1.3 V), a
 second stage was sized for: 1.71 V leaves 0.41 V across the device, and its saturation voltage
 grows with temperature. The same crossing has the lowest open-loop gain, 77.8 dB, the largest
 transfer error, 1.37 mV, and the worst distortion: HD3 of -75.8 dBc and THD of -71.3 dBc,
-against -87.7 dBc and -78.2 dBc at tt. Its HD2 (-74.1 dBc) is larger than its HD3, as at most
-crossings, since the output PMOS's drain modulation near the bottom of its headroom is not
-symmetric over the swing. The other hot crossings at 1.71 V follow it at -76.2 dBc to
+against -87.7 dBc and -78.2 dBc at tt. Its HD2 (-74.1 dBc) lies above its HD3, as at six of the ten
+crossings and at tt. The other hot crossings at 1.71 V follow it at -76.2 dBc to
 -80.4 dBc. The device names of the other crossings' smallest margins were not kept, because
 each headroom run empties the bench's run folder.
