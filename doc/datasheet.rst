@@ -31,8 +31,9 @@ reference with start-up feeds every bias current. There is no logic and no clock
                                              +----> OUT: ADC, 10 kOhm || 10 pF to VSS
 
 The three blocks are drawn in Magic from the kit's device generators. Every electrical figure
-marked extracted below comes from their extracted netlists (capacitance only), with the top
-level's three nets between blocks as ideal wires.
+marked extracted below comes from their extracted netlists, the amplifier and the reference with
+capacitance only and the resistor network with its wire resistance as well, with the top level's
+nets between blocks as ideal wires.
 
 Pins
 ----
@@ -136,10 +137,10 @@ Crossings.
 Electrical characteristics
 --------------------------
 
-The figures come from one ``signoff run signoff/jarlin.toml`` on the committed sources, with the
-layouts built by ``make layout``. The view says which netlist made each figure: extracted (the
-drawn blocks' extraction, capacitance only) or model (the Python model, fitted from its own
-block simulations of the extracted blocks at the same corner). The limits are the
+The figures come from the ``signoff run signoff/jarlin.toml`` inside one ``.ci/run`` on a clean
+clone of commit 4661ab1, with the layouts built from source. The view says which netlist made
+each figure: extracted (the drawn blocks' extraction) or model (the Python model, fitted from
+its own block simulations of the extracted blocks at the same corner). The limits are the
 specification's. Rows that the specification sets at the typical corner alone were run there
 only, and mismatch rows take 50 fixed-seed samples at tt.
 
@@ -164,15 +165,15 @@ only, and mismatch rows take 50 fixed-seed samples at tt.
    * - Closed-loop gain with mismatch
      - 1 kHz, mean minus and plus three sigma
      - 19.8 V/V to 20.2 V/V
-     - 19.871 to 20.068
+     - 19.872 to 20.068
      -
      -
      - extracted
    * - Transfer error
      - worst abs(OUT - VREF - 20 vd), shunt -20 mV to +20 mV at common modes 30 mV and 55 mV
      - at most 15 mV
-     - 0.86 mV
-     - 0.98 mV
+     - 0.85 mV
+     - 0.97 mV
      - 0.99 mV
      - extracted
    * - Input noise density
@@ -196,6 +197,20 @@ only, and mismatch rows take 50 fixed-seed samples at tt.
      -
      -
      - extracted
+   * - HD2
+     - as above
+     -
+     - -78.8 dBc
+     - -77.5 dBc
+     - -76.2 dBc
+     - extracted
+   * - THD
+     - as above, second to ninth harmonic
+     -
+     - -78.2 dBc
+     - -76.7 dBc
+     - -76.0 dBc
+     - extracted
    * - Input offset sigma
      - no trim, vd = 0
      - at most 1.5 mV
@@ -206,9 +221,9 @@ only, and mismatch rows take 50 fixed-seed samples at tt.
    * - Phase margin
      - loop broken at OUT, feedback network and full load
      - at least 55 deg
-     - 69.4 deg
-     - 73.9 deg
-     - 63.8 deg
+     - 69.1 deg
+     - 73.7 deg
+     - 63.5 deg
      - extracted
    * - Loop crossover frequency
      - as above
@@ -216,6 +231,49 @@ only, and mismatch rows take 50 fixed-seed samples at tt.
      - 1.97 MHz
      - 1.63 MHz
      - 2.49 MHz
+     - extracted
+   * - Phase margin with 22 pF
+     - as above, 22 pF in place of the ADC's 10 pF
+     - at least 45 deg
+     - 63.4 deg
+     - 69.4 deg
+     - 56.4 deg
+     - extracted
+   * - Supply rejection at DC
+     - input-referred change of OUT from VDD = 1.71 V to 1.98 V, vd = 0
+     - within 0.3 mV/V
+     - -0.008 mV/V
+     - -0.002 mV/V
+     - -0.021 mV/V
+     - extracted
+   * - Supply rejection at 10 Hz
+     - .ac from VDD, referred to the input by the closed-loop gain
+     -
+     - 102 dB
+     - 114 dB
+     - 95 dB
+     - extracted
+   * - Supply rejection at 100 kHz
+     - as above
+     - at least 40 dB
+     - 53.3 dB
+     - 51.3 dB
+     - 55.7 dB
+     - extracted
+   * - Common-mode rejection at DC
+     - input-referred change of OUT from 20 mV to 65 mV of common mode, vd = 0, worst of 50
+       mismatch samples (the samples spread from -0.26 mV/V to 0.31 mV/V)
+     - within 1 mV/V
+     - 0.31 mV/V
+     -
+     -
+     - extracted
+   * - Common-mode rejection at 10 Hz and 100 kHz
+     - .ac from the common mode, worst of the same 50 samples
+     -
+     - 70.0 dB, 69.9 dB
+     -
+     -
      - extracted
    * - Supply current
      - vd = 0, reference and load included
@@ -242,37 +300,45 @@ only, and mismatch rows take 50 fixed-seed samples at tt.
      - 50 kHz, 0.8 Vpp out
      -
      - -87.8 dBc
-     -
-     -
+     - -85.4 dBc
+     - -93.0 dBc
      - model
    * - Model HD3 against transistors
-     - abs(model HD3 - transistor HD3)
+     - abs(model HD3 - transistor HD3); the specification's row at tt, the project's at every
+       corner
      - at most 3 dB
-     - 0.26 dB
-     -
-     -
+     - 0.24 dB
+     - 0.63 dB
+     - 1.91 dB
      - model
    * - Gain error of the model
-     - 1 kHz, from the network's ratio and the loop gain
+     - 1 kHz, from the network's ratio and the loop gain; row at tt
      - within 1%
      - -0.11%
-     -
-     -
+     - -0.10%
+     - -0.17%
      - model
    * - Offset sigma of the model
      - kit mismatch terms of the pair, sinks, load mirror and network
      -
      - 0.39 mV
-     -
-     -
+     - 0.39 mV
+     - 0.38 mV
      - model
    * - Input noise of the model
      - 10 kHz, root sum of the device shares
      -
      - 17.9 nV/rtHz
-     -
-     -
+     - 16.7 nV/rtHz
+     - 18.2 nV/rtHz
      - model
+
+Two figures come from runs outside CI, on the same extracted netlists. Over the crossings of
+the specification's ranges (Crossings, from ``make -j6 crossings``) the worst HD3 is -75.8 dBc,
+with HD2 of -74.1 dBc and THD of -71.3 dBc, at fs, 1.71 V and 85 C, where the output PMOS has
+the least headroom. The largest load on OUT that keeps 45 degrees of phase margin, from
+``make cload`` (the loop bench at 10 pF to 220 pF, interpolated on log load), is 79.7 pF at tt,
+128.3 pF at ss_cold and 48.4 pF at ff_hot.
 
 The model's noise is the block noise run split by device and referred to the input by that
 run's own gain, so its root sum equals the .noise figure by construction. Its use is the table
@@ -300,8 +366,8 @@ the loop and mixes into 3f. At tt the shares are:
      - -90.5 dBc
    * - second-order interaction through the gate
      - -99.4 dBc
-   * - Bessel gate terms at X = 2.77, x = 0.44 (37 mV at the gate)
-     - -157 dBc
+   * - Bessel gate terms at X = 2.78, x = 0.44 (37 mV at the gate)
+     - -155 dBc
    * - the paper's saturation term, y = 15.5
      - -178 dBc
    * - all together, with their phases
@@ -353,6 +419,13 @@ garbled.
    HD3 of the model against output swing at 50 kHz and against frequency at 0.8 Vpp, at tt,
    from the model bench's hd3_swing.txt and hd3_frequency.txt. The red dot is the transistor
    HD3 at 50 kHz and 0.8 Vpp that the model bench prints (hd3_transistor_dbc).
+
+.. figure:: figures/rejection.png
+
+   Supply rejection at tt, ss_cold and ff_hot, from the psrr bench's rejection.txt, and
+   common-mode rejection of the cmrr bench's 50 mismatch samples at tt, each referred to the
+   input by the closed-loop gain of the same run (.ac from 10 Hz to 10 MHz, extracted). The
+   worst and the median sample at 10 Hz are drawn in colour.
 
 .. figure:: figures/jarlin_amp_layout.png
 
@@ -410,7 +483,7 @@ third-harmonic factor of equation (33), which is zero at X = 0.451 and 2.742 and
      - The loop sets VSG, so threshold spread does not move X directly. We sit around the
        second null at 2.74 on the flat side of the curve, away from the first null at 0.45
        that moves with every mV of threshold, and pay for it in current. The model fits the
-       simplified form of equation (7), whose Bessel terms it uses, and gets X = 2.77 at tt
+       simplified form of equation (7), whose Bessel terms it uses, and gets X = 2.78 at tt
        and 2.84 at ff_hot.
    * - Equation (38) headroom
      - VGS0 = 0.385 V, VTH,min = 0.120 V, S3dg = 0.01 gives VDS0 = 0.257 V at a nominal

@@ -278,8 +278,8 @@ Equation (24) drops a term that matters at our swing
 
 X from the simplified model
    The model fits equation (7) without its saturation term, (X + exp(-X))^2, since that is what
-   the Bessel terms expand. Over 0.3 to 2.2 times the quiescent current it gives X = 2.77 at tt
-   and 2.84 at ff_hot, where the fit of the full form ln^2(1 + exp(X)) quoted in the amplifier's
+   the Bessel terms expand. Over 0.3 to 2.2 times the quiescent current it gives X = 2.78 at tt
+   and 2.84 at ff_hot (2.77 at tt before the model bench had the kit's settings), where the fit of the full form ln^2(1 + exp(X)) quoted in the amplifier's
    netlist gives 2.42 and 2.75. The two forms differ by the e^-2X terms at these X. Both sit
    near the second null of F3 and far from the first.
 
@@ -310,7 +310,10 @@ The model bench ran without the kit's settings
    ====================================  =========  =========  =========
 
    Most of the gain error is the network's own ratio, 19.957 at tt (0.21% low), from the wire
-   resistance in series with R1.
+   resistance in series with R1. Once the network's wiring was mended (Layout, Wire resistance
+   in series with R1) the model's gain error read -0.11%, -0.10% and -0.17% at the three corners,
+   and its HD3 error 0.24 dB, 0.63 dB and 1.91 dB, in the sign-off run of the CI run on
+   commit 4661ab1.
 
 The network's wire resistance hid its units
    The bench finds each unit of R1a, R1b, R2a and R2b by tracing the network's netlist from the

@@ -23,33 +23,45 @@ OUT = VREF + 20 (VINP - VINN) in the linear range.
 
 ## Results
 
-The three blocks are drawn in Magic from the kit's device generators, and every row of the whole circuit simulates their extracted netlists (capacitance only). The figures below come from one `signoff run signoff/jarlin.toml` on the extracted netlists, made in this checkout on the committed sources with the layouts built by `make layout`. The model rows come from the model bench of the same run, which fits its parameters from its own block simulations of the extracted blocks at tt. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the full table, the plots and what changed from the 65 nm design. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors). Mismatch rows take 50 fixed-seed samples at tt.
+The three blocks are drawn in Magic from the kit's device generators, and every row of the whole circuit simulates their extracted netlists: the amplifier and the reference with capacitance only, and the resistor network with its wire resistance too, since wire in series with R1 is gain error. The figures below come from the `signoff run signoff/jarlin.toml` inside one `.ci/run` on a clean clone of commit 4661ab1, with the layouts built from source. The model rows come from the model bench of the same run, which fits its parameters from its own block simulations of the extracted blocks at each corner. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the full table, the plots and what changed from the 65 nm design. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors). Mismatch rows take 50 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Transfer error, -20 mV to +20 mV at 30 mV and 55 mV common mode | at most 15 mV | 0.86 mV | 0.98 mV | 0.99 mV | extracted |
+| Transfer error, -20 mV to +20 mV at 30 mV and 55 mV common mode | at most 15 mV | 0.85 mV | 0.97 mV | 0.99 mV | extracted |
 | Start-up settling, worst of three supply ramps | at most 50 us | 3.6 us | 4.3 us | 3.2 us | extracted |
-| Start-up with mismatch, slowest of 50 samples | at most 50 us | 4.0 us | | | extracted |
+| Start-up with mismatch, slowest of 50 samples | at most 50 us | 3.9 us | | | extracted |
 | Closed-loop gain at 1 kHz | 19.8 to 20.2 V/V | 19.970 | 19.973 | 19.956 | extracted |
-| Gain with mismatch, mean minus and plus three sigma of 50 samples | 19.8 to 20.2 V/V | 19.871 to 20.068 | | | extracted |
+| Gain with mismatch, mean minus and plus three sigma of 50 samples | 19.8 to 20.2 V/V | 19.872 to 20.068 | | | extracted |
 | Input noise at 10 kHz | at most 25 nV/rtHz | 17.9 | | | extracted |
 | HD3 at 50 kHz, 0.8 Vpp out | at most -60 dBc | -87.6 dBc | -84.7 dBc | -91.1 dBc | extracted |
 | HD3 stretch goal | at most -70 dBc | -87.6 dBc | | | extracted |
 | Offset sigma, 50 mismatch samples, no trim | at most 1.5 mV | 0.37 mV | | | extracted |
-| Phase margin with feedback network and full load | at least 55 deg | 69.4 deg | 73.9 deg | 63.8 deg | extracted |
+| Phase margin with feedback network and full load | at least 55 deg | 69.1 deg | 73.7 deg | 63.5 deg | extracted |
 | Supply current with reference, load connected | at most 550 uA | 398 uA | | | extracted |
-| Model HD3 against transistors (model -87.8 dBc, transistors -87.6 dBc) | within 3 dB | 0.26 dB | | | model |
+| Model HD3 against transistors | within 3 dB | 0.24 dB | | | model |
 | Model gain error at 1 kHz | within 1% | -0.11% | | | model |
+
+Beyond the specification, the project holds rows of its own, each with its reason in signoff/jarlin.toml. They come from the same run.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Common-mode rejection, 20 mV to 65 mV at vd = 0, worst of 50 mismatch samples | within 1 mV/V | 0.31 mV/V | | | extracted |
+| Supply rejection at DC, OUT at 1.71 V and 1.98 V | within 0.3 mV/V | -0.008 mV/V | -0.002 mV/V | -0.021 mV/V | extracted |
+| Supply rejection at 100 kHz | at least 40 dB | 53.3 dB | 51.3 dB | 55.7 dB | extracted |
+| Phase margin with 22 pF on OUT | at least 45 deg | 63.4 deg | 69.4 deg | 56.4 deg | extracted |
+| Model HD3 against transistors at every corner | within 3 dB | 0.24 dB | 0.63 dB | 1.91 dB | model |
+
+The hd3 bench also prints HD2 and THD (second to ninth harmonic), which hold no row: HD2 is -78.8, -77.5 and -76.2 dBc and THD -78.2, -76.7 and -76.0 dBc at tt, ss_cold and ff_hot. The worst HD3 over the crossings of the specification's ranges is -75.8 dBc at fs, 1.71 V and 85 C (doc/crossings.rst, outside CI). `make cload`, outside CI, gives the largest load on OUT at 45 degrees of phase margin as 79.7 pF, 128.3 pF and 48.4 pF at tt, ss_cold and ff_hot.
 
 The specification asks for the offset on the schematic with mismatch. The row above ran on the extracted netlists, whose devices are the same kit devices with the same mismatch terms, so the sample draws differ from the schematic's (0.43 mV there, in the run of the first whole circuit).
 
-Each drawn block also has its own configuration of kind analog, in which DRC (KLayout's deck and Magic's full rules), LVS and extraction must pass and one row holds on that block alone. These figures come from one `signoff run` of each, in the same checkout, on the extracted netlists. Each of the three ends SIGNOFF PASS, and jarlin_rnet's planted layout fault (one unit strapped into the wrong string) is caught by LVS.
+Each drawn block also has its own configuration of kind analog, in which DRC (KLayout's deck and Magic's full rules), LVS and extraction must pass and one row holds on that block alone. These figures come from the `signoff run` of each in the same CI run. Each of the three ends SIGNOFF PASS, and jarlin_rnet's planted layout fault (one unit strapped into the wrong string) is caught by LVS.
 
 | Block | Area | Wiring | Row on the block alone | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | jarlin_ref | 3,749 um2 | 358 fF | IBP and IBN into diode loads like the amplifier's | 5 uA to 20 uA | 10.08, 10.13 uA | 7.20, 7.12 uA | 13.92, 14.16 uA |
 | jarlin_amp | 33,704 um2 | 1,971 fF | open-loop gain at 10 Hz | at least 66.4 dB | 85.5 dB | 87.6 dB | 80.8 dB |
-| jarlin_rnet | 2,548 um2 | 52 fF | R2/R1 error of the worse side | at most 0.1% | 3e-12 % | 3e-12 % | 5e-12 % |
+| jarlin_rnet | 2,878 um2 | 88 fF | R2/R1 error of the worse side, extracted with wire resistance | at most 0.1% | 0.0005% | 0.0004% | 0.0005% |
 
 ![jarlin_amp](doc/figures/jarlin_amp_layout.png)
 
@@ -66,7 +78,7 @@ python3 -m pip install numpy scipy pytest && make
 python3 -m pip install numpy scipy pytest && make test
 ```
 
-Other targets are `make layout` (draws the three blocks in batch Magic into build/layout/, a GDS and a LEF abstract of each), `make signoff` (the whole sign-off run), `make headroom` (VDS - VDsat of every saturated device at the three corners, on the schematic), `make rnet` (types out the resistor network from its table), `make plots` (the datasheet plots in doc/figures/ from the run folders of the last `make signoff`) and `make -j6 crossings` (the crossing corners, outside CI). CI runs `.ci/run`, which installs what it uses, builds the network and the layouts from source, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints the open items.
+Other targets are `make layout` (draws the three blocks in batch Magic into build/layout/, a GDS and a LEF abstract of each), `make signoff` (the whole sign-off run), `make headroom` (VDS - VDsat of every saturated device at the three corners, on the schematic), `make rnet` (types out the resistor network from its table), `make plots` (the datasheet plots in doc/figures/ from the run folders of the last `make signoff`), `make -j6 crossings` (the crossing corners, outside CI) and `make cload` (the loop bench over loads from 10 pF to 220 pF at the three corners and the largest load at 45 degrees, outside CI). CI runs `.ci/run`, which installs what it uses, builds the network and the layouts from source, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints the open items.
 
 ## Layout of the repository
 
@@ -74,10 +86,10 @@ Other targets are `make layout` (draws the three blocks in batch Magic into buil
 |---|---|
 | spice/ | one subcircuit a block: jarlin_ref, jarlin_amp, jarlin_rnet (generated by scripts/make_rnet.py from layout/jarlin_rnet.table) and the top level jarlin |
 | layout/ | one Magic script a drawn block, the batch driver build.tcl, and jarlin_rnet.table, the network's array order, which its netlist and its layout both read |
-| benches/ | ngspice decks, one a bench except idle.sp, which serves both the offset and the supply bench, and startup.sp, which serves the startup bench and its mismatch form, and measure.py, which turns each run's data into its figures |
+| benches/ | ngspice decks, one a bench except idle.sp, which serves both the offset and the supply bench, and startup.sp, which serves the startup bench and its mismatch form, the rejection benches psrr.sp and cmrr.sp, and measure.py, which turns each run's data into its figures |
 | signoff/ | the sign-off configuration of the whole circuit and one of each drawn block, the locked limits and the pending list |
 | crossings/ | the crossing corners and the configurations that run the benches there |
-| scripts/ | the network generator, the layout pictures and the datasheet plots |
+| scripts/ | the network generator, the layout pictures, the datasheet plots and the reader of the load sweep (largest_load.py) |
 | model/ | the Python model (jarlin_model.py), its command bench (bench.py) and the decks of its block simulations |
 | tests/ | pytest tests of the measurement code, the model, the generator, the headroom, the dead-reference case and the readers of the datasheet plots; tests/cases holds their inputs and tests/faults the planted faults |
 | doc/ | datasheet, design review, design notes, crossings, and the plots and layout pictures in doc/figures |
