@@ -65,7 +65,7 @@ Each drawn block also has its own configuration of kind analog, in which DRC (KL
 
 ![jarlin_amp](doc/figures/jarlin_amp_layout.png)
 
-The pictures in doc/figures/ are drawn from the built GDS by scripts/plot_layout.py. The crossings of the specification's ranges (ten corners, outside CI) are in doc/crossings.rst, and every row holds there. The whole circuit's configuration plants two circuit faults, each in both views of its block: R2a one unit short in the network's array table (caught by the gain row, and as a second entry by the model's gain-error row) and the reference's start-up injection held off (caught by the startup row). `signoff/pending` holds no open item of the specification, and CI prints it.
+The pictures in doc/figures/ are drawn from the built GDS by scripts/plot_layout.py. The crossings of the specification's ranges (ten corners, outside CI) are in doc/crossings.rst, and every row holds there. The whole circuit's configuration plants two circuit faults, each in both views of its block: R2a one unit short in the network's array table (caught by the gain row, and as a second entry by the model's gain-error row) and the reference's start-up injection held off (caught by the startup row). `signoff/pending` holds no open item of the specification. It lists what the architecture plans beyond the specification and is not built yet, the enable pin and the drawn macro, and CI prints it.
 
 ## Getting started
 
