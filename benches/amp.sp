@@ -1,7 +1,8 @@
 * Jarlin amplifier alone: open-loop gain with the loop closed for DC only
-xdut vdd 0 inp inn out ibp ibn jarlin_amp
+xdut vdd 0 en inp inn out ibp ibn jarlin_amp
 
 vsupply vdd 0 {vdd}
+ren vdd en 1k
 vrefsrc vref 0 {vref}
 
 * bench bias currents in place of the reference

@@ -1,6 +1,9 @@
 * Jarlin bench harness
 * The including deck drives vdd, the common mode cm and the shunt voltage vd.
-xdut vdd 0 vinp vinn vref out jarlin
+xdut vdd 0 en vinp vinn vref out jarlin
+
+* enable held high from the supply
+ren vdd en 1k
 
 * reference from the bench through 10 Ohm
 vrefsrc vref_src 0 {vref}

@@ -4,13 +4,14 @@
 .param cload=10p
 
 * the top level, opened between the amplifier output amp_out and OUT
-xref vdd 0 ibp ibn jarlin_ref
-xamp vdd 0 p n amp_out ibp ibn jarlin_amp
+xref vdd 0 en ibp ibn jarlin_ref
+xamp vdd 0 en p n amp_out ibp ibn jarlin_amp
 xrnet vinp vinn vref p n out 0 jarlin_rnet
 vprobe amp_out out dc 0 ac 1
 iprobe 0 amp_out dc 0 ac 0
 
 vsupply vdd 0 {vdd}
+ren vdd en 1k
 vrefsrc vref_src 0 {vref}
 rref vref_src vref 10
 vinp inp_src 0 42.5m

@@ -46,6 +46,12 @@ THD_HARMONICS = 9
 
 SUPPLY_WINDOW_S = 10e-6
 
+# Disabled state: the supply current is averaged over the last 20 us of at least 50 us with EN low
+DISABLED_SPAN_S = 50e-6
+DISABLED_WINDOW_S = 20e-6
+# EN's mode changes, one rig a case
+TOGGLE_FILES = tuple(f"toggle_{case}.txt" for case in range(1, 7))
+
 # Loop probe consistency, against the 9 digits that wrdata prints
 PROBE_TOLERANCE = 1e-6
 
@@ -213,15 +219,21 @@ def settle_time_us(folder, file_name, mismatch=False):
     return (time[unsettled[-1]] - ramp_end) * 1e6
 
 
-def startup(folder, mismatch=False):
-    found = sorted(path.name for path in folder.glob("startup_*.txt"))
-    missing = [name for name in STARTUP_FILES if name not in found]
-    extra = [name for name in found if name not in STARTUP_FILES]
+def worst_settle_us(folder, files, what, mismatch=False):
+    """The slowest settling of a run that writes one file a case, each file present exactly once."""
+    prefix = files[0].rsplit("_", 1)[0]
+    found = sorted(path.name for path in folder.glob(f"{prefix}_*.txt"))
+    missing = [name for name in files if name not in found]
+    extra = [name for name in found if name not in files]
     if missing:
-        raise BadRun(f"The run folder lacks {', '.join(missing)}, so a supply ramp was not run.")
+        raise BadRun(f"The run folder lacks {', '.join(missing)}, so a {what} was not run.")
     if extra:
-        raise BadRun(f"The run folder holds {', '.join(extra)} beside the three ramps, so it is not one startup run.")
-    return {"settle_us": max(settle_time_us(folder, name, mismatch) for name in STARTUP_FILES)}
+        raise BadRun(f"The run folder holds {', '.join(extra)} beside the {len(files)} cases, so it is not one run.")
+    return max(settle_time_us(folder, name, mismatch) for name in files)
+
+
+def startup(folder, mismatch=False):
+    return {"settle_us": worst_settle_us(folder, STARTUP_FILES, "supply ramp", mismatch)}
 
 
 def startup_mismatch(folder):
@@ -363,6 +375,14 @@ def loop(folder):
     return {"pm_deg": 180 + phase_at_crossover, "crossover_mhz": np.exp(log_crossover) / 1e6}
 
 
+def window_mean(time, values, start, stop):
+    """Time-weighted mean of values from start to stop, since ngspice's steps are not uniform."""
+    inside = (time > start) & (time < stop)
+    window_time = np.concatenate(([start], time[inside], [stop]))
+    window_values = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return np.trapezoid(window_values, window_time) / (stop - start)
+
+
 def supply(folder):
     check_alive(folder)
     time, idd_ua = read_vectors(folder, "supply.txt", "time", "idd_ua")
@@ -371,11 +391,57 @@ def supply(folder):
     if start < time[0]:
         raise BadRun(f"supply.txt spans less than {SUPPLY_WINDOW_S * 1e6:g} us.")
 
-    # Time-weighted mean, since ngspice's steps are not uniform
-    inside = time > start
-    window_time = np.concatenate(([start], time[inside]))
-    window_current = np.concatenate(([np.interp(start, time, idd_ua)], idd_ua[inside]))
-    return {"idd_ua": np.trapezoid(window_current, window_time) / SUPPLY_WINDOW_S}
+    return {"idd_ua": window_mean(time, idd_ua, start, time[-1])}
+
+
+def enable(folder, mismatch=False):
+    """The disabled state after a settled enabled run, and the wake-up from EN's rising edge.
+
+    disabled.txt holds EN's disabled span from the end of its falling edge to the start of its
+    rising edge. wakeup.txt is read like a start-up ramp, with the rising edge's end as ramp_end.
+    """
+    check_alive(folder, MISMATCH_OUT_ERROR_MAX_MV if mismatch else OUT_ERROR_MAX_MV)
+    time, out, idd_ua, iref_pin_ua, disable_start, disable_end = read_vectors(
+        folder, "disabled.txt", "time", "out", "idd_ua", "iref_pin_ua", "disable_start", "disable_end")
+    require_increasing("disabled.txt", "time", time)
+    if np.ptp(disable_start) > 0 or np.ptp(disable_end) > 0:
+        raise BadRun("disabled.txt has a disabled span that changes during the run.")
+    start, stop = disable_start[0], disable_end[0]
+    if stop - start < DISABLED_SPAN_S * (1 - 1e-6):
+        raise BadRun(f"disabled.txt holds EN low for {(stop - start) * 1e6:.4g} us, short of {DISABLED_SPAN_S * 1e6:g} us.")
+    if start - time[0] <= 0 or time[-1] <= stop:
+        raise BadRun("disabled.txt does not cover the enabled time before the disabled span and the wake-up after it.")
+
+    window = (time >= stop - DISABLED_WINDOW_S) & (time <= stop)
+    figures = {
+        "disabled_ua": window_mean(time, idd_ua, stop - DISABLED_WINDOW_S, stop),
+        "disabled_out_v": np.max(np.abs(out[window])),
+        "vref_pin_enabled_ua": iref_pin_ua[0],
+        "vref_pin_disabled_ua": window_mean(time, iref_pin_ua, stop - DISABLED_WINDOW_S, stop),
+    }
+    idd_op_ua, out_op = read_vectors(folder, "disabled_op.txt", "idd_ua", "out")
+    if len(idd_op_ua) != 1:
+        raise BadRun(f"disabled_op.txt has {len(idd_op_ua)} rows, and the operating point with EN low is one.")
+    figures["disabled_op_ua"] = idd_op_ua[0]
+    figures["wakeup_us"] = settle_time_us(folder, "wakeup.txt", mismatch)
+    return figures
+
+
+def enable_mismatch(folder):
+    return enable(folder, mismatch=True)
+
+
+def toggle(folder):
+    """The slowest wake-up over the mode changes, and the supply current while EN dwells at VDD/2."""
+    figures = {"wakeup_us": worst_settle_us(folder, TOGGLE_FILES, "mode change")}
+    time, idd_ua, dwell_start, dwell_end = read_vectors(folder, "dwell.txt", "time", "idd_ua", "dwell_start", "dwell_end")
+    require_increasing("dwell.txt", "time", time)
+    if np.ptp(dwell_start) > 0 or np.ptp(dwell_end) > 0 or not time[0] < dwell_start[0] < dwell_end[0] < time[-1]:
+        raise BadRun("dwell.txt does not hold one dwell inside the run.")
+    # the second half of the dwell, after the edge's own charging current
+    middle = (dwell_start[0] + dwell_end[0]) / 2
+    figures["dwell_supply_ua"] = window_mean(time, idd_ua, middle, dwell_end[0])
+    return figures
 
 
 def input_slope_mv_per_v(folder, file_name, source_name, ends):
@@ -469,6 +535,9 @@ BENCHES = {
     "headroom": headroom,
     "psrr": psrr,
     "cmrr": cmrr,
+    "enable": enable,
+    "enable_mismatch": enable_mismatch,
+    "toggle": toggle,
 }
 
 

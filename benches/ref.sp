@@ -1,8 +1,11 @@
 * Jarlin reference alone: output currents into the amplifier's bias diodes after a 10 us supply ramp
-xdut vdd 0 ibp ibn jarlin_ref
+xdut vdd 0 en ibp ibn jarlin_ref
 
 * supply ramp from all nodes at zero
 vsupply vdd 0 pwl(0 0 10u {vdd})
+
+* enable rising with the supply
+ren vdd en 1k
 
 * loads like the amplifier's bias diodes, each behind an ammeter
 vprobe_ibp ibp nbias_load 0

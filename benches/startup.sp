@@ -1,24 +1,8 @@
 * Jarlin startup bench: three supply ramps from all nodes at zero, VREF present
 .include ../spice/jarlin.spice
 
-* one copy of the IP for each ramp, each with its own reference, inputs and ADC load
-.subckt startup_rig vdd out vref_src core_ua startup_ua
-xdut vdd 0 vinp vinn vref out jarlin
-rref vref_src vref 10
-vinp inp_src 0 52.5m
-vinn inn_src 0 32.5m
-rinp inp_src vinp 1
-rinn inn_src vinn 1
-rload out 0 10k
-cload out 0 10p
-* core and start-up currents, from replicas of the reference's two resistors at the same voltages
-breplica_core replica_core 0 v = v(xdut.xref.degen)
-xreplica_core replica_core 0 0 sky130_fd_pr__res_high_po_1p41 l=47
-breplica_startup replica_startup 0 v = v(xdut.xref.startup_a) - v(xdut.xref.startup_b)
-xreplica_startup replica_startup 0 0 sky130_fd_pr__res_high_po_1p41 l=20
-bcore core_ua 0 v = -1e6*i(breplica_core)
-bstartup startup_ua 0 v = -1e6*i(breplica_startup)
-.ends startup_rig
+* one rig for each ramp, with EN rising with its supply
+.include rig.inc
 
 vrefsrc vref_src 0 {vref}
 
@@ -27,13 +11,16 @@ vrefsrc vref_src 0 {vref}
 vramp1 vdd1 0 pwl(0 0 {tfast} {vdd})
 vramp2 vdd2 0 pwl(0 0 {tslow} {vdd})
 vramp3 vdd3 0 pwl(0 0 {tstep} {vdd})
-xrig1 vdd1 out1 vref_src core1 startup1 startup_rig
-xrig2 vdd2 out2 vref_src core2 startup2 startup_rig
-xrig3 vdd3 out3 vref_src core3 startup3 startup_rig
+xrig1 vdd1 vdd1 out1 vref_src core1 startup1 rig
+xrig2 vdd2 vdd2 out2 vref_src core2 startup2 rig
+xrig3 vdd3 vdd3 out3 vref_src core3 startup3 rig
 
 * Gear integration, because under the trapezoidal rule the start-up current read 35 nA to 55 nA
 * of ringing until the next breakpoint, which held the 1% criterion long after the core had settled.
 .options method=gear
+
+* KLU, which gave the same waveforms as the default solver within 1 uV at less than half the CPU time
+.options klu
 
 .control
 tran 0.1u 1.2m uic

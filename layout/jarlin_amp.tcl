@@ -160,15 +160,17 @@ proc to_trunk {net x y} {
     lappend trunky($net) $y
 }
 
-# buses of a channel: to the trunk, to the ring for VSS, or local
-proc finish {name} {
+# buses of a channel: to the trunk, to the ring for VSS, or local (always for the nets in local)
+proc finish {name {local {}}} {
     global channels busx trunkx trunky ring_left
     dict for {net y} [dict get $channels $name] {
         if {![info exists busx($name,$net)]} continue
         set xs [lsort -real $busx($name,$net)]
         set x1 [expr {[lindex $xs 0] - 0.2}]
         set x2 [expr {[lindex $xs end] + 0.2}]
-        if {$net eq "VSS"} {
+        if {$net in $local} {
+            # bus alone
+        } elseif {$net eq "VSS"} {
             set x1 $ring_left
             via1 $ring_left $y
         } elseif {[info exists trunkx($net)]} {
@@ -245,6 +247,59 @@ proc units_of {placed} {
     lmap item $placed {lindex $item 1}
 }
 
+# One row of small single-finger devices with their gates tied to buses in the channel above,
+# left to right. An entry is {tap kind net ?up?}, where up also stubs the tap to that net's bus
+# above; {well}, which starts the n-well that runs to the row's end; or {name type w l nets gate}.
+# Devices hang from one gate top. Returns the next free x.
+proc logic_row {name gates cursor bottom top entries} {
+    set well_left ""
+    foreach entry $entries {
+        lassign $entry first kind net up
+        if {$first eq "tap"} {
+            set x [expr {$cursor + 0.685}]
+            set cursor [row_tap $kind $name $net $cursor $bottom $top]
+            if {$up ne ""} {
+                stub $gates $up $x $top
+            }
+            continue
+        }
+        if {$first eq "well"} {
+            set well_left [expr {$cursor + 0.3}]
+            set cursor [expr {$cursor + 0.7}]
+            continue
+        }
+        lassign $entry device type w l nets gate
+        if {[string match pfet* $type]} {
+            set unit [mos $device $type $w $l 1 $cursor [expr {$top - $w - 0.31}]]
+            set cursor [expr {[dict get $unit right] + 0.06}]
+        } else {
+            set unit [mos $device $type $w $l 1 $cursor [expr {$top - $w - 0.13}]]
+            set cursor [expr {[dict get $unit right] + 0.4}]
+        }
+        drops $name $unit $nets
+
+        # Start the gate's stub at the pad's lower edge. On a 0.15 um gate the strips end 0.16 um
+        # under the pad, so a stub reaching lower comes too close to them.
+        stub $gates $gate [lindex [dict get $unit fingers] 0] [expr {[lindex [dict get $unit pad] 0] + 0.3}]
+    }
+    if {$well_left ne ""} {
+        rect nwell $well_left [expr {$bottom - 0.4}] [expr {$cursor + 0.3}] [expr {$top + 0.8}]
+    }
+    return $cursor
+}
+
+# metal1 riser joining a net's buses in two channels
+proc link {net x lower upper} {
+    global channels busx
+    set y1 [dict get $channels $lower $net]
+    set y2 [dict get $channels $upper $net]
+    rect metal1 [expr {$x - 0.115}] [expr {$y1 - 0.16}] [expr {$x + 0.115}] [expr {$y2 + 0.16}]
+    via1 $x $y1
+    via1 $x $y2
+    lappend busx($lower,$net) $x
+    lappend busx($upper,$net) $x
+}
+
 set channels [dict create]
 
 # NMOS bias family: two rows of 13 units of 25/15 with a p-tap between units. N is the bias
@@ -284,8 +339,8 @@ foreach pattern $nmos_rows {
 }
 
 # Cascode bias and folding cascodes, all gates on vbn. xncasc is the diode, xntriode the
-# triode device under it.
-set y [channel B $y {VSS ncasc vbn fa fb o1 dg}]
+# triode device under it. IBP, IBN and VDD serve the clamps, below the rest so that o1 stays short.
+set y [channel B $y {IBP IBN VDD VSS ncasc vbn fa fb o1 dg}]
 set band_b $y
 set gate_top [expr {$y + 0.5 + 5.0}]
 set ncasc [mos xncasc nfet_01v8 5 0.5 1 2.0 [expr {$gate_top - 5.0 - 0.13}]]
@@ -327,6 +382,56 @@ lassign [box values] llx lly urx ury
 set res_cx [expr {($llx + $urx) * 0.0025}]
 set res_cy [expr {($lly + $ury) * 0.0025}]
 stub B o1 $res_cx [expr {$res_cy - 3.0}]
+
+# Enable buffer and clamps in the free band left of the resistor. The clamps sit on channel B,
+# where their lines run, and the PMOS ones in their own VDD n-well. Their gates and the buffer's
+# strips go to channel F above them, and the buffer's gates to channel G.
+set clamp_top [expr {$band_b + 2.5}]
+set clamp_gates [channel F [expr {$clamp_top + 0.935}] {disable enable VSS VDD schmitt_n schmitt schmitt_p}]
+set buffer_bottom [expr {$clamp_gates + 0.5}]
+set buffer_top [expr {$buffer_bottom + 3.0}]
+set buffer_gates [channel G [expr {$buffer_top + 0.935}] {EN schmitt enable}]
+
+# clamps, xpclampo1 last so that its o1 drain lands next to the resistor's
+logic_row B F [expr {$res_x - 13.0}] [expr {$clamp_top - 2.0}] $clamp_top {
+    {tap p VSS VSS}
+    {xnclampibp nfet_01v8 2 0.15 {IBP VSS} disable}
+    {xnclampvbn nfet_01v8 1 0.15 {vbn VSS} disable}
+    {tap p VSS}
+    {well}
+    {tap n VDD VDD}
+    {xpclampibn pfet_01v8 2 0.15 {IBN VDD} enable}
+    {xpclampo1 pfet_01v8 0.42 0.15 {VDD o1} enable}
+    {tap n VDD}
+}
+
+# buffer: Schmitt trigger stacks, then the two inverters
+set buffer_left [expr {[dict get $cascb right] + 3.3}]
+logic_row F G $buffer_left $buffer_bottom $buffer_top {
+    {tap p VSS}
+    {xnschmitt0 nfet_01v8 1 8 {VSS schmitt_n} EN}
+    {xnschmitt1 nfet_01v8 1 8 {schmitt_n schmitt} EN}
+    {tap p VSS}
+    {xnfeedback nfet_01v8 1 8 {schmitt_n VDD} schmitt}
+    {xnenable nfet_01v8 1 0.15 {VSS enable} schmitt}
+    {xndisable nfet_01v8 1 0.15 {VSS disable} enable}
+    {tap p VSS}
+    {well}
+    {tap n VDD}
+    {xpdisable pfet_01v8 2 0.15 {VDD disable} enable}
+    {xpenable pfet_01v8 2 0.15 {VDD enable} schmitt}
+    {tap n VDD}
+    {xpschmitt0 pfet_01v8 3 8 {VDD schmitt_p} EN}
+    {tap n VDD}
+    {xpschmitt1 pfet_01v8 3 8 {schmitt_p schmitt} EN}
+    {tap n VDD}
+    {xpfeedback pfet_01v8 3 8 {schmitt_p VSS} schmitt}
+    {tap n VDD}
+}
+link schmitt [expr {$buffer_left - 0.6}] F G
+link enable [expr {$buffer_left - 1.3}] F G
+finish F {VSS VDD}
+finish G
 finish B
 
 # cz from the resistor's top contact up to metal4 and across to the top plates
@@ -340,7 +445,7 @@ set mim_top [expr {$strap_y + 0.25}]
 
 # Load mirror and second stage in one VDD n-well: the lvt load units interdigitated (A is
 # xloada, B the diode xloadb), then xout in eight fingers
-set y [channel C [expr {max($mim_top, [lindex [dict get $cascb pad] 1])} + 0.5] {VDD o1 dg OUT}]
+set y [channel C [expr {max($mim_top, $buffer_gates, [lindex [dict get $cascb pad] 1])} + 0.5] {VDD o1 dg OUT}]
 set bottom [expr {$y + 0.5}]
 set load_top [expr {$bottom + 10.0}]
 set pattern [concat tap A B B A tap A B B A tap A B B A tap A B B A]
@@ -425,6 +530,7 @@ foreach net {OUT IBP IBN VDD fa fb o1 dg vbn} {
 foreach net {INP INN} {
     label_at $net metal2 [expr {[lindex $busx(E,$net) 0] + 0.3}] [dict get $channels E $net]
 }
+label_at EN metal2 [expr {[lindex $busx(G,EN) 0] + 0.3}] [dict get $channels G EN]
 label_at tail metal2 [expr {[lindex $busx(D,tail) 0] + 0.3}] [dict get $channels D tail]
 label_at ncasc metal2 [expr {[lindex $busx(B,ncasc) 0] + 0.3}] [dict get $channels B ncasc]
 label_at cz metal4 $res_cx $strap_y

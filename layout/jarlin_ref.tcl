@@ -1,4 +1,4 @@
-# Jarlin bias reference: PMOS mirror row, NMOS beta-multiplier row, resistor row
+# Jarlin bias reference: PMOS mirror row, NMOS beta-multiplier row, resistor row, enable buffer
 
 # Coordinates are in um. Metal1 runs vertically on the devices, metal2 tracks run along
 # each row and metal3 trunks on the right join the rows.
@@ -122,8 +122,56 @@ proc transistor_row {device width row_y gate_gap x0 devices tracks gate_net} {
     return $cursor
 }
 
+# Metal1 leg of a net from y up or down to its height in levels, with a via onto the net's
+# metal2 track there. VDD and VSS legs end in their tap strips without a via.
+proc leg {net x y levels} {
+    set target [dict get $levels $net]
+    rect metal1 [expr {$x - 0.145}] [expr {min($y, $target - 0.2)}] [expr {$x + 0.145}] [expr {max($y, $target + 0.2)}]
+    if {$net ni {VDD VSS}} {
+        via1 $x $target
+        reach $net $x
+    }
+}
+
+# Row of single-finger devices, each entry {name device w l left gate right}. Source and drain
+# legs run beside their stripes and the gate leaves from its top contact. We drop the bottom gate
+# contact, whose metal1 at minimum L is below the minimum area. Returns the row's right end.
+proc switch_row {x0 row_y devices levels} {
+    set cursor $x0
+    foreach entry $devices {
+        lassign $entry name device w l left gate right
+        set half [expr {$l / 2.0 + 0.55}]
+        set cx [expr {$cursor + $half}]
+
+        # Without a bottom contact the generator's bounding box sits above the channel's centre
+        # (0.165 um nfet, 0.0975 um pfet), so we place the box that much higher.
+        if {$device eq "pfet_01v8"} {
+            lassign {0.205 0.0975} gap lift
+        } else {
+            lassign {0.16 0.165} gap lift
+        }
+        put $name $device [list w $w l $l nf 1 guard 0 botc 0] $cx [expr {$row_y + $lift}]
+
+        foreach net [list $left $right] side {-1 1} {
+            set inner [expr {$cx + $side * ($l / 2.0 + 0.03)}]
+            set outer [expr {$cx + $side * $half}]
+            rect metal1 [expr {min($inner, $outer)}] [expr {$row_y - 0.2}] [expr {max($inner, $outer)}] [expr {$row_y + 0.2}]
+            set x [expr {$cx + $side * ($l / 2.0 + 0.405)}]
+            if {[dict get $levels $net] > $row_y} {
+                leg $net $x [expr {$row_y - 0.2}] $levels
+            } else {
+                leg $net $x [expr {$row_y + 0.2}] $levels
+            }
+        }
+        leg $gate $cx [expr {$row_y + $w / 2.0 + $gap}] $levels
+        set cursor [expr {$cx + $half + 0.4}]
+    }
+    return $cursor
+}
+
 # Outline
-set ring_right 96.5
+set core_right 96.5
+set ring_right 135.0
 set ring_top 38.5
 set x0 3.5
 
@@ -137,8 +185,9 @@ tap p 0 0 $ring_right 0.5
 tap p 0 [expr {$ring_top - 0.5}] $ring_right $ring_top
 tap p 0 0 0.5 $ring_top
 tap p [expr {$ring_right - 0.5}] 0 $ring_right $ring_top
+tap p [expr {$core_right - 0.5}] 0 $core_right $ring_top
 tap p 0 7.5 $ring_right 8.0
-tap p 0 21.0 $ring_right 21.5
+tap p 0 21.0 $core_right 21.5
 
 # N-well of the PMOS row and the pull-up, with its VDD tap ring
 rect nwell 1.2 22.2 81.3 37.3
@@ -147,8 +196,14 @@ tap n 1.5 36.5 81.0 37.0
 tap n 1.5 22.5 2.0 37.0
 tap n 80.5 22.5 81.0 37.0
 
-# Trunks on the right
-set trunk [dict create pbias 90.0 nbias 91.5 startup_gate 93.0 degen 94.5]
+# N-well of the enable buffer, tapped along its bottom only so that VSS legs leave at the top
+set x_buffer 98.5
+rect nwell 97.2 22.2 [expr {$ring_right - 1.2}] 37.3
+tap n 97.5 22.5 [expr {$ring_right - 1.5}] 23.0
+
+# Trunks on the right, and those of the enable buffer over its devices
+set trunk [dict create pbias 90.0 nbias 91.5 startup_gate 93.0 degen 94.5 \
+    EN 100.5 schmitt 102.0 enable 105.0 disable 106.5]
 set trunk_low [dict create]
 set trunk_high [dict create]
 
@@ -233,6 +288,9 @@ set x_startup [expr {$x_inject0 + 0.79 + 1.5 + 12.08}]
 put XRSTARTUP res_high_po_1p41 {l 20 guard 0} $x_startup $y_res 1
 set x_inject1 [expr {$x_startup + 12.08 + 1.5 + 0.79}]
 put XNINJECT1 nfet_01v8 {w 1 l 1 nf 1 guard 0} $x_inject1 $y_res
+set x_starten [expr {$x_inject1 + 2.5}]
+# series switch with its top gate contact only, raised as in switch_row
+put XNSTARTEN nfet_01v8 {w 2 l 0.15 nf 1 guard 0 botc 0} $x_starten [expr {$y_res + 0.165}]
 
 # degeneration resistor: VSS end to the ring, degen end up to its track
 rect metal1 0 [expr {$y_res - 0.3}] [expr {$x_degen - 24.0}] [expr {$y_res + 0.3}]
@@ -253,11 +311,15 @@ to_trunk pbias [expr {$y_res + 2.8}]
 rect metal1 [expr {$x_inject0 + 0.53}] [expr {$y_res - 0.2}] [expr {$x_startup - 11.0}] [expr {$y_res + 0.2}]
 tag startup_a metal1 [expr {$x_inject0 + 0.8}] [expr {$y_res - 0.2}] [expr {$x_inject0 + 1.2}] [expr {$y_res + 0.2}]
 
-# second switch: drain to startup_b, source down to the ring
+# second switch: drain to startup_b, source to startup_c
 rect metal1 [expr {$x_startup + 11.0}] [expr {$y_res - 0.2}] [expr {$x_inject1 - 0.53}] [expr {$y_res + 0.2}]
 tag startup_b metal1 [expr {$x_inject1 - 1.2}] [expr {$y_res - 0.2}] [expr {$x_inject1 - 0.8}] [expr {$y_res + 0.2}]
-set x_jog [expr {$x_inject1 + 1.645}]
-rect metal1 [expr {$x_inject1 + 0.53}] [expr {$y_res - 0.2}] [expr {$x_jog + 0.2}] [expr {$y_res + 0.2}]
+rect metal1 [expr {$x_inject1 + 0.53}] [expr {$y_res - 0.2}] [expr {$x_starten - 0.105}] [expr {$y_res + 0.2}]
+tag startup_c metal1 [expr {$x_inject1 + 1.2}] [expr {$y_res - 0.2}] [expr {$x_inject1 + 1.6}] [expr {$y_res + 0.2}]
+
+# series switch: source down to the ring
+set x_jog [expr {$x_starten + 1.01}]
+rect metal1 [expr {$x_starten + 0.105}] [expr {$y_res - 0.2}] [expr {$x_jog + 0.2}] [expr {$y_res + 0.2}]
 rect metal1 [expr {$x_jog - 0.2}] 0.25 [expr {$x_jog + 0.2}] [expr {$y_res + 0.2}]
 
 # switch gates to startup_gate
@@ -267,6 +329,59 @@ foreach x [list $x_inject0 $x_inject1] {
     reach startup_gate $x
 }
 to_trunk startup_gate [expr {$y_res + 2.0}]
+
+# series switch gate to enable
+rect metal1 [expr {$x_starten - 0.145}] [expr {$y_res + 1.16}] [expr {$x_starten + 0.145}] [expr {$y_res + 1.53}]
+via1 $x_starten [expr {$y_res + 1.4}]
+reach enable $x_starten
+to_trunk enable [expr {$y_res + 1.4}]
+
+# Enable buffer NMOS row: Schmitt trigger, inverters and the nbias clamp
+set y_buffer_n 9.5
+set nlevels [dict create VSS 7.75 VDD 22.75 EN 11.6 schmitt_n 12.5 schmitt 13.4 enable 14.3 disable 15.2 nbias 18.5]
+switch_row $x_buffer $y_buffer_n {
+    {XNSCHMITT0 nfet_01v8 1 8 VSS EN schmitt_n}
+    {XNSCHMITT1 nfet_01v8 1 8 schmitt_n EN schmitt}
+    {XNFEEDBACK nfet_01v8 1 8 schmitt_n schmitt VDD}
+    {XNENABLE nfet_01v8 1 0.15 VSS schmitt enable}
+    {XNDISABLE nfet_01v8 1 0.15 VSS enable disable}
+    {XNCLAMP nfet_01v8 1 0.15 VSS disable nbias}
+} $nlevels
+track schmitt_n 12.5
+set x [to_trunk EN 11.6]
+tag EN metal2 $x 11.4 [expr {$x + 1.0}] 11.8
+to_trunk schmitt 13.4
+set x [to_trunk enable 14.3]
+tag enable metal2 $x 14.1 [expr {$x + 1.0}] 14.5
+to_trunk disable 15.2
+to_trunk nbias 18.5
+
+# Enable buffer PMOS row: Schmitt trigger, inverters, the pbias clamp and the start-up precharge
+set y_buffer_p 25.2
+set plevels [dict create VDD 22.75 VSS 38.25 EN 28.0 schmitt_p 28.9 schmitt 29.8 enable 30.7 pbias 31.5 disable 32.4 startup_gate 34.85]
+switch_row $x_buffer $y_buffer_p {
+    {XPSCHMITT0 pfet_01v8 3 8 VDD EN schmitt_p}
+    {XPSCHMITT1 pfet_01v8 3 8 schmitt_p EN schmitt}
+    {XPFEEDBACK pfet_01v8 3 8 schmitt_p schmitt VSS}
+    {XPENABLE pfet_01v8 2 0.15 VDD schmitt enable}
+    {XPDISABLE pfet_01v8 2 0.15 VDD enable disable}
+    {XPCLAMP pfet_01v8 2 0.15 VDD enable pbias}
+    {XPPRECHARGE pfet_01v8 1 0.15 VDD enable startup_gate}
+} $plevels
+track schmitt_p 28.9
+to_trunk EN 28.0
+to_trunk schmitt 29.8
+to_trunk enable 30.7
+to_trunk pbias 31.5
+to_trunk disable 32.4
+to_trunk startup_gate 34.85
+
+# VDD strap from the core's n-well ring to the buffer's
+foreach x {80.75 97.75} {
+    via1 $x 22.75
+    reach VDD $x
+}
+track VDD 22.75
 
 # Trunks
 dict for {net x} $trunk {

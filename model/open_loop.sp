@@ -2,13 +2,14 @@
 * A huge inductor closes the feedback network at DC only and a huge capacitor grounds INN
 * above a few hertz, so the first stage sees no signal and the current injected at OUT meets
 * only the second stage, its Miller capacitor, the network and the load.
-xref vdd 0 ibp ibn jarlin_ref
-xamp vdd 0 p inn out ibp ibn jarlin_amp
+xref vdd 0 en ibp ibn jarlin_ref
+xamp vdd 0 en p inn out ibp ibn jarlin_amp
 xrnet vinp vinn vref p n out 0 jarlin_rnet
 lfeedback n inn 1g
 cground inn 0 1
 
 vsupply vdd 0 {vdd}
+ren vdd en 1k
 vref vref 0 {vref}
 vinp vinp 0 42.5m
 vinn vinn 0 42.5m

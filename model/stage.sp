@@ -1,10 +1,11 @@
 * Jarlin model: the second stage's devices swept with the amplifier's gate line and OUT forced
 * The reference biases the amplifier as in the product. Forcing the inner net xamp.o1 from the top
 * level holds the output PMOS gate, and the first stage's current goes into that source.
-xref vdd 0 ibp ibn jarlin_ref
-xamp vdd 0 p n out ibp ibn jarlin_amp
+xref vdd 0 en ibp ibn jarlin_ref
+xamp vdd 0 en p n out ibp ibn jarlin_amp
 
 vsupply vdd 0 {vdd}
+ren vdd en 1k
 vp p 0 {(20*0.0425 + vref)/21}
 vn n 0 {(20*0.0425 + vref)/21}
 vgate xamp.o1 0 {gate_v}

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import (GAIN, HD3_FREQUENCY_HZ, REJECTION_CURVE, STARTUP_FILES, BadRun, loop,  # noqa: E402
+from measure import (GAIN, HD3_FREQUENCY_HZ, REJECTION_CURVE, STARTUP_FILES, TOGGLE_FILES, BadRun, loop,  # noqa: E402
                      read_vectors, require_complex, require_increasing, tian_loop_gain)
 
 DEFAULT_ROOT = ROOT / "build/signoff/jarlin"
@@ -21,6 +21,7 @@ DEFAULT_OUT = ROOT / "doc/figures"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
 RAMPS = ("10 us ramp", "1 ms ramp", "step at t = 0")
+TOGGLES = ("low 100 ns", "VDD/2 for 200 ns", "low 2 us", "low 20 us", "100 us edge", "low through the ramp")
 
 NOISE_LIMIT_NV = 25.0
 NOISE_FREQUENCY_HZ = 10e3
@@ -43,7 +44,7 @@ CMRR_LIMIT_DB = 60.0
 
 MAX_PNG_BYTES = 150_000
 
-PLOTS = ("gain", "noise", "loop", "startup", "hd3", "rejection")
+PLOTS = ("gain", "noise", "loop", "startup", "hd3", "rejection", "enable")
 
 
 # Run folders
@@ -140,6 +141,13 @@ def read_startup(folder):
         rising(folder, file_name, "time", time)
         ramps.append((time, out, vref + GAIN * vd))
     return ramps
+
+
+def read_wakeup(folder, file_name):
+    """Time from the end of EN's last rising edge, OUT, its target and the core current."""
+    time, out, vref, vd, core_ua, ramp_end = vectors(folder, file_name, "time", "out", "vref", "vd", "i_core_ua", "ramp_end")
+    rising(folder, file_name, "time", time)
+    return time - ramp_end[0], out, vref + GAIN * vd, core_ua
 
 
 def read_rejection(folder):
@@ -386,6 +394,36 @@ def plot_rejection(plt, roots, out):
     plt.close(figure)
 
 
+def plot_enable(plt, roots, out):
+    wakeup = read_wakeup(run_folder(roots, "enable", "tt"), "wakeup.txt")
+    toggle_folder = run_folder(roots, "toggle", "tt")
+    toggles = [read_wakeup(toggle_folder, file_name) for file_name in TOGGLE_FILES]
+
+    figure, axes = plt.subplots(2, 2, figsize=(9.6, 5.6), sharex=True, layout="constrained")
+    (wake_out, toggle_out), (wake_core, toggle_core) = axes
+    time, out_v, target, core_ua = wakeup
+    wake_out.plot(time * 1e6, out_v, color="black", label="OUT")
+    wake_out.plot(time * 1e6, target, color="grey", linestyle="--", linewidth=1, label="VREF + 20 vd")
+    wake_core.plot(time * 1e6, core_ua, color="black")
+    colours = ("tab:blue", "tab:orange", "tab:green", "tab:red", "tab:purple", "tab:brown")
+    for (time, out_v, _, core_ua), name, colour in zip(toggles, TOGGLES, colours):
+        toggle_out.plot(time * 1e6, out_v, color=colour, label=name)
+        toggle_core.plot(time * 1e6, core_ua, color=colour)
+    for panel in axes.flat:
+        panel.set_xlim(-5, 15)
+        panel.grid(True, alpha=0.3)
+    wake_out.set_title("Wake-up after 50 us disabled, tt")
+    toggle_out.set_title("Mode changes, tt")
+    wake_out.set_ylabel("OUT (V)")
+    wake_core.set_ylabel("Core current (uA)")
+    for panel in (wake_core, toggle_core):
+        panel.set_xlabel("Time from the end of EN's last rising edge (us)")
+    wake_out.legend(fontsize=8)
+    toggle_out.legend(fontsize=7)
+    save(figure, out / "enable.png", "wakeup.txt of the enable bench and toggle_1.txt to toggle_6.txt of the toggle bench at tt")
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("roots", nargs="*", type=Path, default=[DEFAULT_ROOT],
@@ -419,6 +457,8 @@ def main(argv=None):
             plot_hd3(plt, model, out)
         if "rejection" in arguments.only:
             plot_rejection(plt, roots, out)
+        if "enable" in arguments.only:
+            plot_enable(plt, roots, out)
     except BadRun as reason:
         print(f"plot_datasheet.py: {reason}", file=sys.stderr)
         return 1

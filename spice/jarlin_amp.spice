@@ -1,5 +1,33 @@
 * Jarlin two-stage amplifier: PMOS-input folded cascode and Miller-compensated PMOS second stage
-.subckt jarlin_amp VDD VSS INP INN OUT IBP IBN
+.subckt jarlin_amp VDD VSS EN INP INN OUT IBP IBN
+
+* Enable buffer
+* The reference's buffer again, since each block takes the pin once: a Schmitt trigger, so an EN
+* that dwells near VDD/2 switches nothing, and two inverters for the one buffered pair.
+* L of 8 um holds the trigger's crossing current near 2 uA while EN sits mid-rail.
+xnschmitt0 schmitt_n EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnschmitt1 schmitt EN schmitt_n VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* feedback devices as large as the stack's, for thresholds near 0.27 VDD and 0.6 VDD
+xnfeedback VDD schmitt schmitt_n VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpschmitt0 schmitt_p EN VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpschmitt1 schmitt EN schmitt_p VDD sky130_fd_pr__pfet_01v8 W=3 L=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpfeedback VSS schmitt schmitt_p VDD sky130_fd_pr__pfet_01v8 W=3 L=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* enable is high when amplifying, disable high when off
+xnenable enable schmitt VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpenable enable schmitt VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xndisable disable enable VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdisable disable enable VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Clamps, off while enabled
+* The IBP line holds the gates of every NMOS sink, about 60 pF, so its clamp is the widest:
+* it empties the line in tens of ns and its off-state leakage is still far below the 10 uA bias.
+xnclampibp IBP disable VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpclampibn IBN enable VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cascode bias off, which also opens the folded branches
+xnclampvbn vbn disable VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* o1 to VDD turns the output PMOS off. Minimum size, since o1 is the high-impedance node and every
+* fF of junction here adds to the Miller loop's C1.
+xpclampo1 o1 enable VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * NMOS bias line from IBP
 * same L and current density as the folding sinks and the second-stage sink, 10 uA

@@ -1,6 +1,31 @@
 * Jarlin bias reference: constant-gm beta multiplier with start-up
 
-.subckt jarlin_ref VDD VSS IBP IBN
+.subckt jarlin_ref VDD VSS EN IBP IBN
+
+* Enable buffer
+* One Schmitt trigger takes the pin, so an EN that dwells near VDD/2 switches nothing, and two
+* inverters give the one buffered pair that drives every clamp and the start-up's switches.
+* L of 8 um holds the trigger's crossing current near 2 uA while EN sits mid-rail.
+XNSCHMITT0 schmitt_n EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNSCHMITT1 schmitt EN schmitt_n VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* feedback devices as large as the stack's, for thresholds near 0.27 VDD and 0.6 VDD
+XNFEEDBACK VDD schmitt schmitt_n VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPSCHMITT0 schmitt_p EN VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPSCHMITT1 schmitt EN schmitt_p VDD sky130_fd_pr__pfet_01v8 W=3 L=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPFEEDBACK VSS schmitt schmitt_p VDD sky130_fd_pr__pfet_01v8 W=3 L=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* enable is high when amplifying, disable high when off
+XNENABLE enable schmitt VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPENABLE enable schmitt VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNDISABLE disable enable VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPDISABLE disable enable VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Clamps, off while enabled
+* pbias to VDD and nbias to VSS, the beta multiplier's zero-current state, which every output copies
+XPCLAMP pbias enable VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNCLAMP nbias disable VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* start-up gate held high, so the injection fires on every rising edge of EN. The sense device is
+* off while nbias is clamped, so neither this switch nor the pull-up carries current.
+XPPRECHARGE startup_gate enable VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PMOS mirror
 * long L for matching, VSG - VTH of 0.1 V at 5 uA leaves the degeneration branch 0.34 V to spare at ss_cold
@@ -42,6 +67,9 @@ XNINJECT0 pbias startup_gate startup_a VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 
 * 4.89 kOhm nominal, same width as the degeneration resistor so the ratio holds.
 * Benches read the start-up current as (v(startup_a) - v(startup_b))/R.
 XRSTARTUP startup_a startup_b VSS sky130_fd_pr__res_high_po_1p41 l=20
-XNINJECT1 startup_b startup_gate VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNINJECT1 startup_b startup_gate startup_c VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* series switch, open while disabled so the clamped pbias has no path through the injection to VSS.
+* Wider than the injection switches so that it adds little to their resistance.
+XNSTARTEN startup_c enable VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends jarlin_ref

@@ -614,6 +614,134 @@ def test_supply_short_run_fails(tmp_path, monkeypatch, capsys):
     assert_fails("supply", tmp_path, monkeypatch, capsys)
 
 
+# Enable
+
+def write_enable(folder, window_ua=(0.2, 0.8), out_peak_v=0.02, wake_us=4.05, disabled_us=50.0, offset_v=1e-3,
+                 op_ua=0.3):
+    """An enabled run that EN turns off at 5 us for disabled_us, then wakes.
+
+    The window's two halves draw window_ua, sampled ten times more densely in the second, and an
+    earlier edge current of 50 uA sits outside the window. OUT peaks once inside the window.
+    """
+    write_alive(folder)
+    start = 5e-6
+    stop = start + disabled_us * 1e-6
+    time = np.unique(np.concatenate((np.linspace(0, stop - 10e-6, 501), np.linspace(stop - 10e-6, stop + 20e-6, 3001))))
+    idd_ua = np.where(time < start, 400.0, 50.0)
+    idd_ua = np.where(time >= stop - 25e-6, window_ua[0], idd_ua)
+    idd_ua = np.where(time > stop - 10e-6, window_ua[1], idd_ua)
+    idd_ua = np.where(time > stop, 400.0, idd_ua)
+    out = np.where((time >= start) & (time <= stop), 0.005, 1.3)
+    out[np.argmin(np.abs(time - (stop - 5e-6)))] = out_peak_v
+    write_table(folder / "disabled.txt", ("time", time), ("out", out), ("idd_ua", idd_ua),
+                ("iref_pin_ua", np.full(len(time), 16.1)), ("disable_start", np.full(len(time), start)),
+                ("disable_end", np.full(len(time), stop)))
+    (folder / "disabled_op.txt").write_text(f"idd_ua out\n{op_ua} 0.004\n")
+    write_startup(folder / "wakeup.txt", wake_us, ramp_end_us=stop * 1e6 + 0.1, length_us=stop * 1e6 + 20.0,
+                  offset_v=offset_v)
+
+
+def test_enable_known_answer(tmp_path, monkeypatch, capsys):
+    write_enable(tmp_path)
+    code, figures, _ = run("enable", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    # the time-weighted mean of the window's halves, not the mean of its samples
+    assert figures["disabled_ua"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["disabled_out_v"] == pytest.approx(0.02)
+    assert figures["disabled_op_ua"] == pytest.approx(0.3)
+    assert figures["vref_pin_enabled_ua"] == pytest.approx(16.1)
+    assert figures["vref_pin_disabled_ua"] == pytest.approx(16.1)
+    assert figures["wakeup_us"] == pytest.approx(4.0, abs=0.05)
+
+
+@pytest.mark.parametrize("window_ua, mean", [((0.9, 0.1), 0.5), ((3.0, 1.0), 2.0)])
+def test_enable_window_in_both_orders(tmp_path, monkeypatch, capsys, window_ua, mean):
+    write_enable(tmp_path, window_ua=window_ua)
+    code, figures, _ = run("enable", tmp_path, monkeypatch, capsys)
+    assert figures["disabled_ua"] == pytest.approx(mean, rel=1e-3)
+
+
+def test_enable_wakeup_that_never_settles_reads_the_run_length(tmp_path, monkeypatch, capsys):
+    write_enable(tmp_path, wake_us=40.0)
+    code, figures, _ = run("enable", tmp_path, monkeypatch, capsys)
+    assert figures["wakeup_us"] == pytest.approx(75.0)
+
+
+def test_enable_short_disabled_span_fails(tmp_path, monkeypatch, capsys):
+    write_enable(tmp_path, disabled_us=40.0)
+    assert_fails("enable", tmp_path, monkeypatch, capsys)
+
+
+@pytest.mark.parametrize("lost", ["disabled.txt", "disabled_op.txt", "wakeup.txt", "alive.txt"])
+def test_enable_missing_file_fails(tmp_path, monkeypatch, capsys, lost):
+    write_enable(tmp_path)
+    (tmp_path / lost).unlink()
+    assert_fails("enable", tmp_path, monkeypatch, capsys)
+
+
+@pytest.mark.parametrize("text", ["idd_ua out\n", "idd_ua out\n0.3 0.004\n0.4 0.004\n", "idd_ua out\n0.3 nan\n"])
+def test_enable_garbled_operating_point_fails(tmp_path, monkeypatch, capsys, text):
+    write_enable(tmp_path)
+    (tmp_path / "disabled_op.txt").write_text(text)
+    assert_fails("enable", tmp_path, monkeypatch, capsys)
+
+
+def test_enable_of_a_dead_circuit_prints_nothing(tmp_path, monkeypatch, capsys):
+    write_enable(tmp_path)
+    write_alive(tmp_path, iref_ua=(0.0,))
+    assert_fails("enable", tmp_path, monkeypatch, capsys)
+
+
+@pytest.mark.parametrize("offset_v", [0.03, -0.03])
+def test_enable_mismatch_settles_on_the_final_value(tmp_path, monkeypatch, capsys, offset_v):
+    write_enable(tmp_path, offset_v=offset_v)
+    code, figures, _ = run("enable_mismatch", tmp_path, monkeypatch, capsys)
+    assert figures["wakeup_us"] == pytest.approx(4.0, abs=0.05)
+    code, figures, _ = run("enable", tmp_path, monkeypatch, capsys)
+    assert figures["wakeup_us"] == pytest.approx(75.0)
+
+
+def write_toggle(folder, settles, dwell_ua=(4.0, 2.0)):
+    """Six cases settling at their own times, and a dwell whose halves draw dwell_ua."""
+    for index, settle_us in enumerate(settles, start=1):
+        write_startup(folder / f"toggle_{index}.txt", settle_us, ramp_end_us=3.0 * index)
+    time = np.linspace(0, 100e-6, 1001)
+    idd_ua = np.where(time < 60e-6, dwell_ua[0], dwell_ua[1])
+    write_table(folder / "dwell.txt", ("time", time), ("idd_ua", idd_ua),
+                ("dwell_start", np.full(len(time), 55e-6)), ("dwell_end", np.full(len(time), 65e-6)))
+
+
+@pytest.mark.parametrize("settles", [(9.05, 1.05, 1.05, 1.05, 1.05, 2.05), (2.05, 1.05, 1.05, 1.05, 1.05, 9.05)])
+def test_toggle_worst_case(tmp_path, monkeypatch, capsys, settles):
+    write_toggle(tmp_path, settles)
+    code, figures, _ = run("toggle", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["wakeup_us"] == pytest.approx(9.0, abs=1e-6)
+    # the second half of the dwell only
+    assert figures["dwell_supply_ua"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("lost", ["toggle_1.txt", "toggle_6.txt", "dwell.txt"])
+def test_toggle_missing_file_fails(tmp_path, monkeypatch, capsys, lost):
+    write_toggle(tmp_path, (1.05,) * 6)
+    (tmp_path / lost).unlink()
+    assert_fails("toggle", tmp_path, monkeypatch, capsys)
+
+
+def test_toggle_extra_case_fails(tmp_path, monkeypatch, capsys):
+    write_toggle(tmp_path, (1.05,) * 6)
+    write_startup(tmp_path / "toggle_7.txt", 1.05)
+    assert_fails("toggle", tmp_path, monkeypatch, capsys)
+
+
+def test_toggle_dwell_outside_the_run_fails(tmp_path, monkeypatch, capsys):
+    write_toggle(tmp_path, (1.05,) * 6)
+    time = np.linspace(0, 60e-6, 601)
+    write_table(tmp_path / "dwell.txt", ("time", time), ("idd_ua", np.full(len(time), 2.0)),
+                ("dwell_start", np.full(len(time), 55e-6)), ("dwell_end", np.full(len(time), 65e-6)))
+    assert_fails("toggle", tmp_path, monkeypatch, capsys)
+
+
 # Command line
 
 def test_command_line_exit_codes(tmp_path):

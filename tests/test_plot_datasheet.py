@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from test_measure import FREQUENCY, two_pole, write_alive, write_probe, write_ramps, write_table
+from test_measure import FREQUENCY, two_pole, write_alive, write_probe, write_ramps, write_startup, write_table
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL_RUN = ROOT / "tests" / "cases" / "model_run"
@@ -150,6 +150,25 @@ def test_garbled_startup_file_fails(tmp_path):
     path.write_text(path.read_text().replace("e-", "x-", 1))
     with pytest.raises(BadRun, match="startup_2.txt is garbled"):
         plot_datasheet.read_startup(tmp_path)
+
+
+def test_wakeup_time_from_the_rising_edge(tmp_path):
+    write_startup(tmp_path / "wakeup.txt", 4.05, ramp_end_us=55.0)
+    time, out, target, core_ua = plot_datasheet.read_wakeup(tmp_path, "wakeup.txt")
+    assert time[0] == pytest.approx(-55e-6)
+    assert time[-1] == pytest.approx(45e-6)
+    assert target == pytest.approx(np.full(len(time), 0.9 + 20 * 0.01))
+    assert core_ua == pytest.approx(np.full(len(time), 10.0))
+
+
+def test_missing_or_garbled_wakeup_fails(tmp_path):
+    with pytest.raises(BadRun, match="toggle_1.txt is missing"):
+        plot_datasheet.read_wakeup(tmp_path, "toggle_1.txt")
+    write_startup(tmp_path / "toggle_1.txt", 4.05)
+    path = tmp_path / "toggle_1.txt"
+    path.write_text(path.read_text().replace("e-", "x-", 1))
+    with pytest.raises(BadRun, match="toggle_1.txt is garbled"):
+        plot_datasheet.read_wakeup(tmp_path, "toggle_1.txt")
 
 
 # Model records
