@@ -13,7 +13,9 @@ a Miller capacitor with a nulling resistor. We set the second stage's bias and d
 the moderate-inversion analysis of Filanovsky, Oliveira and Tchamov, "Using Modified Bessel
 Functions For Analysis of Nonlinear Effects In a MOS Transistor Operating in Moderate Inversion"
 (Sections V and VI), which this datasheet calls the Bessel paper. A self-biased beta-multiplier
-reference with start-up feeds every bias current. There is no logic and no clock.
+reference with start-up feeds every bias current. An enable pin, EN, switches the whole circuit
+off to leakage. Each block buffers it once, and apart from those buffers there is no logic and no
+clock.
 
 ::
 
@@ -54,6 +56,11 @@ Pins
      - ground
      - 0 V
      - Ground and substrate of every block.
+   * - EN
+     - input
+     - 0 V or VDD
+     - High amplifies, low disables (Disabled state and wake-up). CMOS logic of the same supply,
+       with edges of 100 ns or slower.
    * - VINP
      - input
      - 20 mV to 65 mV
@@ -67,7 +74,7 @@ Pins
      - input
      - 0.9 V
      - Output reference from the bench. It sources the current of R1b and R2b, about 16 uA
-       ((VREF - VINP)/52.5 kOhm at VINP = 42.5 mV).
+       ((VREF - VINP)/52.5 kOhm at VINP = 42.5 mV), the same whether EN is high or low.
    * - OUT
      - output
      - 0.5 V to 1.3 V
@@ -104,6 +111,10 @@ Operating conditions
    * - Load on OUT
      - 10 kOhm in parallel with 10 pF, to VSS
      - specification
+   * - Enable EN
+     - 0 V or VDD through 1 kOhm in every testbench, 100 ns edges or slower, held high from the
+       supply where a bench has no enable case
+     - architecture, section Beyond the specification
 
 The sign-off corners come from the specification's limits (signoff/jarlin.limits.toml). Slow
 and cold at the lowest supply is the headroom corner, and fast and hot at the highest supply is
@@ -138,7 +149,7 @@ Electrical characteristics
 --------------------------
 
 The figures come from the ``signoff run signoff/jarlin.toml`` inside one ``.ci/run`` on a clean
-clone of commit 4661ab1, with the layouts built from source. The view says which netlist made
+clone of commit 28b1769, with the layouts built from source. The view says which netlist made
 each figure: extracted (the drawn blocks' extraction) or model (the Python model, fitted from
 its own block simulations of the extracted blocks at the same corner). The limits are the
 specification's. Rows that the specification sets at the typical corner alone were run there
@@ -165,7 +176,7 @@ only, and mismatch rows take 50 fixed-seed samples at tt.
    * - Closed-loop gain with mismatch
      - 1 kHz, mean minus and plus three sigma
      - 19.8 V/V to 20.2 V/V
-     - 19.872 to 20.068
+     - 19.841 to 20.084
      -
      -
      - extracted
@@ -202,7 +213,7 @@ only, and mismatch rows take 50 fixed-seed samples at tt.
      -
      - -78.8 dBc
      - -77.5 dBc
-     - -76.2 dBc
+     - -76.1 dBc
      - extracted
    * - THD
      - as above, second to ninth harmonic
@@ -214,7 +225,7 @@ only, and mismatch rows take 50 fixed-seed samples at tt.
    * - Input offset sigma
      - no trim, vd = 0
      - at most 1.5 mV
-     - 0.37 mV
+     - 0.39 mV
      -
      -
      - extracted
@@ -223,7 +234,7 @@ only, and mismatch rows take 50 fixed-seed samples at tt.
      - at least 55 deg
      - 69.1 deg
      - 73.7 deg
-     - 63.5 deg
+     - 63.6 deg
      - extracted
    * - Loop crossover frequency
      - as above
@@ -237,7 +248,7 @@ only, and mismatch rows take 50 fixed-seed samples at tt.
      - at least 45 deg
      - 63.4 deg
      - 69.4 deg
-     - 56.4 deg
+     - 56.5 deg
      - extracted
    * - Supply rejection at DC
      - input-referred change of OUT from VDD = 1.71 V to 1.98 V, vd = 0
@@ -262,16 +273,16 @@ only, and mismatch rows take 50 fixed-seed samples at tt.
      - extracted
    * - Common-mode rejection at DC
      - input-referred change of OUT from 20 mV to 65 mV of common mode, vd = 0, worst of 50
-       mismatch samples (the samples spread from -0.26 mV/V to 0.31 mV/V)
+       mismatch samples (the samples spread from -0.28 mV/V to 0.34 mV/V)
      - within 1 mV/V
-     - 0.31 mV/V
+     - 0.34 mV/V
      -
      -
      - extracted
    * - Common-mode rejection at 10 Hz and 100 kHz
      - .ac from the common mode, worst of the same 50 samples
      -
-     - 70.0 dB, 69.9 dB
+     - 69.3 dB, 69.2 dB
      -
      -
      - extracted
@@ -285,14 +296,14 @@ only, and mismatch rows take 50 fixed-seed samples at tt.
    * - Start-up settling
      - worst of a 10 us ramp, a 1 ms ramp and a step, from all nodes at zero
      - at most 50 us
-     - 3.6 us
-     - 4.3 us
+     - 3.5 us
+     - 4.1 us
      - 3.2 us
      - extracted
    * - Start-up settling with mismatch
      - slowest sample
      - at most 50 us
-     - 3.9 us
+     - 3.8 us
      -
      -
      - extracted
@@ -333,7 +344,8 @@ only, and mismatch rows take 50 fixed-seed samples at tt.
      - 18.2 nV/rtHz
      - model
 
-Two figures come from runs outside CI, on the same extracted netlists. Over the crossings of
+Two figures come from runs outside CI, on the extracted netlists as they were before the enable
+pin was added. Over the crossings of
 the specification's ranges (Crossings, from ``make -j6 crossings``) the worst HD3 is -75.8 dBc,
 with HD2 of -74.1 dBc and THD of -71.3 dBc, at fs, 1.71 V and 85 C, where the output PMOS has
 the least headroom. The largest load on OUT that keeps 45 degrees of phase margin, from
@@ -345,6 +357,111 @@ run's own gain, so its root sum equals the .noise figure by construction. Its us
 of shares in the noise plot. The model's offset sigma is its own sum of the kit's threshold terms
 over each device's area, referred by gm, with the network's ratio mismatch, and lands within 4%
 of the 50 samples.
+
+Disabled state and wake-up
+--------------------------
+
+EN low switches every block off. Each block takes EN into a Schmitt trigger of its own, followed
+by two inverters, and that one buffered pair drives all of the block's clamps, so that they
+switch together at one threshold whatever EN's edge. A DC sweep of one trigger alone on the
+schematic puts its thresholds near 0.6 VDD rising and 0.27 VDD falling. With EN low:
+
+- the reference's PMOS gate line sits at VDD and its NMOS gate line at VSS, which is the beta
+  multiplier's zero-current state, and every output copy is off;
+- the start-up's gate is held high and its injection path is opened by a series switch, so the
+  always-on pull-up draws nothing and no path runs from VDD through a clamp to VSS;
+- the amplifier's IBP line sits at VSS, its IBN line at VDD and its cascode bias at VSS, and the
+  first-stage output o1 at VDD, so the output PMOS is off;
+- OUT is held only by the network and the ADC load, near 0.16 VINN.
+
+VREF still sources the network's current through R2b and R1b into VINP, as in the enabled state.
+When EN rises, every clamp lets go at once from the zero-current state, and the start-up, whose
+gate was held high, injects until the core runs. This happens on every rising edge of EN, not only
+on the supply ramp.
+
+The figures come from the enable and toggle benches in the same sign-off run as the table above,
+on the extracted blocks. The enable bench starts settled and enabled, holds EN low for 50 us and
+raises it again with a 100 ns edge. It reads the supply current over the last 20 us with EN low,
+under Gear integration. The toggle bench gives each change of EN a copy of the IP of its own and
+prints the slowest. The six changes are EN low for 100 ns, EN down to VDD/2 for 200 ns, and EN low
+for 2 us and for 20 us, each in the middle of a start-up. The last two are EN rising over 100 us
+with a 10 us dwell at VDD/2, and EN held low through a 10 us supply ramp and raised at 30 us. A
+wake-up ends when OUT stays within 5 mV of VREF + 20 vd and the start-up current below 1% of the
+core's, and it is counted from the end of EN's last rising edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 24 12 9 9 9 10
+
+   * - Parameter
+     - Conditions
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - View
+   * - Supply current, disabled
+     - EN low, last 20 us of 50 us, load connected
+     - at most 1 uA
+     - 2.3 nA
+     - 0.65 nA
+     - 0.33 uA
+     - extracted
+   * - Supply current, disabled, operating point
+     - .op with EN low, the same deck
+     -
+     - 1.5 nA
+     - 0.13 nA
+     - 0.33 uA
+     - extracted
+   * - OUT, disabled
+     - the largest over the same 20 us
+     - at most 0.1 V
+     - 5.2 mV
+     - 4.8 mV
+     - 6.8 mV
+     - extracted
+   * - VREF pin current
+     - enabled and disabled, vd = 20 mV
+     -
+     - 16.1 uA
+     - 14.7 uA
+     - 18.1 uA
+     - extracted
+   * - Wake-up time
+     - after 50 us disabled
+     - at most 10 us
+     - 4.04 us
+     - 4.65 us
+     - 3.61 us
+     - extracted
+   * - Wake-up time with mismatch
+     - slowest of 50 samples, each on its own final value
+     - at most 10 us
+     - 4.34 us
+     -
+     -
+     - extracted
+   * - Wake-up after a change of EN
+     - slowest of the six changes
+     - at most 10 us
+     - 4.12 us
+     - 4.81 us
+     - 3.66 us
+     - extracted
+   * - Supply current with EN at VDD/2
+     - second half of the 10 us dwell, both triggers still off
+     -
+     - 3.3 uA
+     - 2.0 uA
+     - 5.7 uA
+     - extracted
+
+The disabled current at ff_hot is the leakage of the off devices. The transient and the operating
+point agree there within 0.3%. At tt and ss_cold both are nanoamps and the transient still falls
+slowly after the 50 us. The slow edge's own wake-up reads zero, since the circuit wakes as EN
+crosses the trigger's upper threshold, before the edge ends. The dwell shows what that edge costs,
+which is the triggers' crossing current.
 
 Where the HD3 comes from
 ------------------------
@@ -426,6 +543,13 @@ garbled.
    common-mode rejection of the cmrr bench's 50 mismatch samples at tt, each referred to the
    input by the closed-loop gain of the same run (.ac from 10 Hz to 10 MHz, extracted). The
    worst and the median sample at 10 Hz are drawn in colour.
+
+.. figure:: figures/enable.png
+
+   OUT and the core current through a wake-up after 50 us disabled (the enable bench's
+   wakeup.txt) and through the toggle bench's six changes of EN (toggle_1.txt to toggle_6.txt),
+   at tt, extracted. Each trace is drawn against the time from the end of its EN's last rising
+   edge. The dashed line is the target VREF + 20 vd = 1.3 V.
 
 .. figure:: figures/jarlin_amp_layout.png
 

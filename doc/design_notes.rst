@@ -76,6 +76,20 @@ Probe labels became LEF pins
    keeps only the labels named on the netlist's ``.subckt`` line as ports before ``lef write``,
    so the reference has four pins, the amplifier and the network seven each.
 
+Metal1 spacing at minimum-length gates
+   The amplifier's new logic devices first failed metal1 spacing (m1.2 in KLayout, met1.2 in
+   Magic) where a gate stub started 0.3 um below the top of its gate pad. On a 0.15 um gate the
+   source and drain strips end 0.16 um under the pad, so the stub came within 0.09 um of them.
+   The stubs now start at the pad's lower edge. In the reference, a via1 placed right on the
+   series switch's gate contact came within spacing of its strips, and it now sits 0.37 um
+   higher on a short stub.
+
+The lone bottom gate contact of a short device is too small
+   At minimum L the generator's bottom gate contact is a 0.29 x 0.23 um metal1 patch, under
+   the 0.083 um2 minimum area. The reference draws its small devices with ``botc 0``. Without
+   that contact the generator's bounding box no longer centres on the channel, so the script
+   places the box 0.165 um higher for an nfet and 0.0975 um for a pfet.
+
 What the extraction adds
    The extracted amplifier carries 1,971 fF of wiring (``signoff extract signoff/jarlin_amp.toml
    jarlin_amp`` on the committed script). The folding nodes fa and fb get 297 fF and 279 fF from
@@ -324,3 +338,39 @@ The network's wire resistance hid its units
    all of the network's 9.4 nV/rtHz at tt under its dummies. A node now counts as the net before
    its first ``__``, which finds the 4, 4, 5 and 5 units again, the wire resistors are a group
    of their own (0.66 nV/rtHz at tt), and the bench fails when a string has no unit.
+
+Enable
+------
+
+The Schmitt trigger drew 22 uA while EN dwelt at VDD/2
+   The first enable buffers had trigger devices of L = 1 um. In the toggle bench's slow edge,
+   which holds EN at VDD/2 for 10 us, the two blocks drew 21.8 uA between them at tt
+   (``signoff sim signoff/jarlin.toml toggle --corner tt --schematic``), the same order of
+   current that the review's finding 14 counted against a mid-rail EN. A DC sweep of one
+   trigger alone in a scratch deck gave 11 uA at tt and 20 uA at ff_hot. We lengthened the six
+   trigger devices to 8 um. The thresholds stay near 0.6 VDD rising and 0.27 VDD falling, and
+   the same bench now reads 3.3 uA, 2.0 uA and 5.7 uA for both blocks at tt, ss_cold and
+   ff_hot on the schematic.
+
+The disabled current against an operating point with EN low
+   A trapezoidal transient rings for tens of us after the 400 uA step at EN's falling edge, so
+   the enable bench integrates with Gear and closes with an operating point with EN low, which
+   has one solution once every line is clamped. In the CI run on commit 28b1769 (extracted) the
+   transient's mean over the last 20 us of 50 us disabled read 2.3 nA, 0.65 nA and 0.327 uA at
+   tt, ss_cold and ff_hot, and the operating point 1.5 nA, 0.13 nA and 0.326 uA. At the leakage
+   corner the two agree within 0.3%. At tt and ss_cold the transient still falls slowly, as the
+   large gates of the bias lines finish discharging, but both figures are nanoamps against the
+   1 uA limit. We keep the transient as the row and print the operating point beside it.
+
+The start-up bench took twice as long with the enable buffers
+   The first whole run with the enable pin (``signoff run signoff/jarlin.toml`` on the
+   extracted blocks, before the change below) took 16 minutes, against about 8 before. Its
+   spec group used about 6,050 CPU seconds, of which the 50 start-up samples took 5,020. Run
+   alone, one sample's deck took 76 s for 12,158 time points, and the same deck before the
+   enable pin 64 s for 12,138, so the 28 new devices a rig cost about a fifth more for each
+   iteration, and eight runs sharing the machine's memory doubled that. The startup, enable and
+   toggle decks now select KLU (``.options klu``). On that sample it took 35 s for the same
+   points, OUT agreed with the default solver's within 1 uV, and the three settling times were
+   equal. The noise benches keep the default solver, since KLU breaks .noise. The whole of CI
+   then took 10 min 14 s on a clean clone of commit 28b1769.
+

@@ -224,3 +224,54 @@ and are taken with it.
        datasheet states them at the three corners.
      - hd3 bench; tests/test_measure.py (known harmonics in both orders of size, and the
        bench settings' floor on every harmonic up to the ninth).
+
+The enable pin
+--------------
+
+The same review read the plan for the enable pin against the built netlists and benches. Its four
+cases below were taken along with the pin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - A slow or mid-rail EN switches the clamps and the start-up at different thresholds. With
+       PMOS clamps on the raw pin and the start-up on an inverter, an EN between about 0.8 V and
+       1.1 V at ff_hot arms the injection while the PMOS gate clamp still holds, and tens of uA
+       flow from VDD through the clamp and the injection for as long as EN dwells there.
+     - serious
+     - Each block takes EN into one Schmitt trigger and two inverters, and that one buffered
+       pair (enable and disable) drives every clamp, the start-up's precharge and its series
+       switch. The trigger's input devices are 8 um long, so that a mid-rail EN draws about
+       2 uA a block.
+     - enable_toggle at every corner, whose fifth case rises over 100 us with a 10 us dwell at
+       VDD/2; the toggle bench prints the supply current during that dwell.
+   * - 15
+     - Blocking the start-up by pulling its gate line low costs the always-on pull-up's 0.4 uA
+       to 0.85 uA for as long as the circuit is disabled, most of the 1 uA at ff_hot.
+     - serious
+     - The injection is blocked by a series switch (XNSTARTEN) and the gate line is held high,
+       so the pull-up draws nothing. The network stays unswitched, and the datasheet states the
+       VREF pin current in both modes.
+     - disabled_supply at every corner, ff_hot the leakage corner.
+   * - 16
+     - The planned toggle pulses of 0.5 us and longer all end fully disabled, because the clamps
+       empty the IBP line in about 0.1 us, and judging only the last wake-up lets a later pulse
+       hide an earlier failure.
+     - serious
+     - Low pulses of 100 ns and 200 ns (the second one reaching only VDD/2) join the 2 us and
+       20 us pulses, one rig a case, and the bench prints the worst wake-up.
+     - enable_toggle.
+   * - 18
+     - A disabled current read from a trapezoidal transient just after the 400 uA step rings by
+       1% to 6% for up to 100 us, 4 uA or more against the 1 uA limit.
+     - serious
+     - Gear integration, the current averaged over the last 20 us of 50 us disabled, and an
+       operating point with EN low printed beside it by the same bench.
+     - disabled_supply; the enable bench's disabled_op_ua figure.

@@ -2,41 +2,50 @@
 
 Jarlin is a low-side battery-current sense amplifier for a SKY130 power-management chip. It amplifies the voltage across a ground-side shunt by a fixed 20 V/V and centres the output on a 0.9 V reference from the bench, so the fuel-gauge ADC sees 0.5 V to 1.3 V for a shunt voltage of -20 mV to +20 mV. It runs from 1.71 V to 1.98 V and from -40 C to 85 C, and is designed at transistor level in hand-written SPICE for ngspice.
 
-The circuit is a four-resistor difference amplifier around a two-stage operational amplifier. The first stage is a PMOS-input folded cascode, because both inputs sit between 20 mV and 65 mV. The second stage is a PMOS common-source stage with an NMOS current sink, Miller-compensated with a MIM capacitor and a nulling resistor. Its bias point and drain headroom come from the moderate-inversion distortion analysis with modified Bessel functions. A self-biased beta-multiplier reference with start-up feeds every bias current.
+The circuit is a four-resistor difference amplifier around a two-stage operational amplifier. The first stage is a PMOS-input folded cascode, because both inputs sit between 20 mV and 65 mV. The second stage is a PMOS common-source stage with an NMOS current sink, Miller-compensated with a MIM capacitor and a nulling resistor. Its bias point and drain headroom come from the moderate-inversion distortion analysis with modified Bessel functions. A self-biased beta-multiplier reference with start-up feeds every bias current. An enable pin, EN, switches the whole circuit off to leakage: each block takes it into a Schmitt trigger of its own, whose buffered pair clamps every bias line to its rail and re-arms the start-up, so the reference starts again on every rising edge.
 
 ```
                jarlin_rnet                          jarlin_amp
           +--------------------------+          +------------------+
 VINN -----| R1a --+------------> N   |--------->| INN              |
           |       +-- R2a --<-- OUT  |<---+-----| OUT              |
-VINP -----| R1b --+------------> P   |----|---->| INP              |
-VREF -----| R2b --+                  |    |     |    IBP    IBN    |
-          +--------------------------+    |     +-----^------^-----+
-                                          |           |      |
-                                          |     +-----+------+-----+
-                                          |     |    jarlin_ref    |
+VINP -----| R1b --+------------> P   |----|---->| INP           EN |<----+
+VREF -----| R2b --+                  |    |     |    IBP    IBN    |     |
+          +--------------------------+    |     +-----^------^-----+     |
+                                          |           |      |           |
+                                          |     +-----+------+-----+     |
+                                          |     |    jarlin_ref EN |<----+----- EN
                                           |     +------------------+
                                           +----> OUT: ADC, 10 kOhm || 10 pF to VSS
 ```
 
 OUT = VREF + 20 (VINP - VINN) in the linear range.
 
+| Pin | Range | Function |
+|---|---|---|
+| VDD | 1.71 V to 1.98 V | supply |
+| VSS | 0 V | ground and substrate |
+| EN | 0 V or VDD, 100 ns edges or slower | high amplifies, low disables |
+| VINP, VINN | 20 mV to 65 mV each | shunt inputs, VINP - VINN from -20 mV to +20 mV |
+| VREF | 0.9 V | output reference, sourcing the network's current of about 16 uA in both modes |
+| OUT | 0.5 V to 1.3 V | into the ADC, 10 kOhm in parallel with 10 pF |
+
 ## Results
 
-The three blocks are drawn in Magic from the kit's device generators, and every row of the whole circuit simulates their extracted netlists: the amplifier and the reference with capacitance only, and the resistor network with its wire resistance too, since wire in series with R1 is gain error. The figures below come from the `signoff run signoff/jarlin.toml` inside one `.ci/run` on a clean clone of commit 4661ab1, with the layouts built from source. The model rows come from the model bench of the same run, which fits its parameters from its own block simulations of the extracted blocks at each corner. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the full table, the plots and what changed from the 65 nm design. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors). Mismatch rows take 50 fixed-seed samples at tt.
+The three blocks are drawn in Magic from the kit's device generators, and every row of the whole circuit simulates their extracted netlists: the amplifier and the reference with capacitance only, and the resistor network with its wire resistance too, since wire in series with R1 is gain error. The figures below come from the `signoff run signoff/jarlin.toml` inside one `.ci/run` on a clean clone of commit 28b1769, with the layouts built from source. The model rows come from the model bench of the same run, which fits its parameters from its own block simulations of the extracted blocks at each corner. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the full table, the plots and what changed from the 65 nm design. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors). Mismatch rows take 50 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | Transfer error, -20 mV to +20 mV at 30 mV and 55 mV common mode | at most 15 mV | 0.85 mV | 0.97 mV | 0.99 mV | extracted |
-| Start-up settling, worst of three supply ramps | at most 50 us | 3.6 us | 4.3 us | 3.2 us | extracted |
-| Start-up with mismatch, slowest of 50 samples | at most 50 us | 3.9 us | | | extracted |
+| Start-up settling, worst of three supply ramps | at most 50 us | 3.5 us | 4.1 us | 3.2 us | extracted |
+| Start-up with mismatch, slowest of 50 samples | at most 50 us | 3.8 us | | | extracted |
 | Closed-loop gain at 1 kHz | 19.8 to 20.2 V/V | 19.970 | 19.973 | 19.956 | extracted |
-| Gain with mismatch, mean minus and plus three sigma of 50 samples | 19.8 to 20.2 V/V | 19.872 to 20.068 | | | extracted |
+| Gain with mismatch, mean minus and plus three sigma of 50 samples | 19.8 to 20.2 V/V | 19.841 to 20.084 | | | extracted |
 | Input noise at 10 kHz | at most 25 nV/rtHz | 17.9 | | | extracted |
 | HD3 at 50 kHz, 0.8 Vpp out | at most -60 dBc | -87.6 dBc | -84.7 dBc | -91.1 dBc | extracted |
 | HD3 stretch goal | at most -70 dBc | -87.6 dBc | | | extracted |
-| Offset sigma, 50 mismatch samples, no trim | at most 1.5 mV | 0.37 mV | | | extracted |
-| Phase margin with feedback network and full load | at least 55 deg | 69.1 deg | 73.7 deg | 63.5 deg | extracted |
+| Offset sigma, 50 mismatch samples, no trim | at most 1.5 mV | 0.39 mV | | | extracted |
+| Phase margin with feedback network and full load | at least 55 deg | 69.1 deg | 73.7 deg | 63.6 deg | extracted |
 | Supply current with reference, load connected | at most 550 uA | 398 uA | | | extracted |
 | Model HD3 against transistors | within 3 dB | 0.24 dB | | | model |
 | Model gain error at 1 kHz | within 1% | -0.11% | | | model |
@@ -45,27 +54,32 @@ Beyond the specification, the project holds rows of its own, each with its reaso
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Common-mode rejection, 20 mV to 65 mV at vd = 0, worst of 50 mismatch samples | within 1 mV/V | 0.31 mV/V | | | extracted |
+| Common-mode rejection, 20 mV to 65 mV at vd = 0, worst of 50 mismatch samples | within 1 mV/V | 0.34 mV/V | | | extracted |
 | Supply rejection at DC, OUT at 1.71 V and 1.98 V | within 0.3 mV/V | -0.008 mV/V | -0.002 mV/V | -0.021 mV/V | extracted |
 | Supply rejection at 100 kHz | at least 40 dB | 53.3 dB | 51.3 dB | 55.7 dB | extracted |
-| Phase margin with 22 pF on OUT | at least 45 deg | 63.4 deg | 69.4 deg | 56.4 deg | extracted |
+| Phase margin with 22 pF on OUT | at least 45 deg | 63.4 deg | 69.4 deg | 56.5 deg | extracted |
+| Supply current with EN low, last 20 us of 50 us disabled | at most 1 uA | 0.002 uA | 0.0007 uA | 0.33 uA | extracted |
+| OUT with EN low | at most 0.1 V | 5.2 mV | 4.8 mV | 6.8 mV | extracted |
+| Wake-up after 50 us disabled | at most 10 us | 4.04 us | 4.65 us | 3.61 us | extracted |
+| Wake-up with mismatch, slowest of 50 samples | at most 10 us | 4.34 us | | | extracted |
+| Slowest wake-up over six changes of EN | at most 10 us | 4.12 us | 4.81 us | 3.66 us | extracted |
 | Model HD3 against transistors at every corner | within 3 dB | 0.24 dB | 0.63 dB | 1.91 dB | model |
 
-The hd3 bench also prints HD2 and THD (second to ninth harmonic), which hold no row: HD2 is -78.8, -77.5 and -76.2 dBc and THD -78.2, -76.7 and -76.0 dBc at tt, ss_cold and ff_hot. The worst HD3 over the crossings of the specification's ranges is -75.8 dBc at fs, 1.71 V and 85 C (doc/crossings.rst, outside CI). `make cload`, outside CI, gives the largest load on OUT at 45 degrees of phase margin as 79.7 pF, 128.3 pF and 48.4 pF at tt, ss_cold and ff_hot.
+The hd3 bench also prints HD2 and THD (second to ninth harmonic), which hold no row: HD2 is -78.8, -77.5 and -76.1 dBc and THD -78.2, -76.7 and -76.0 dBc at tt, ss_cold and ff_hot. The enable bench prints the VREF pin current, 16.1 uA, 14.7 uA and 18.1 uA at tt, ss_cold and ff_hot, the same enabled and disabled, and the toggle bench the supply current while EN dwells at VDD/2, 3.3 uA, 2.0 uA and 5.7 uA. The worst HD3 over the crossings of the specification's ranges is -75.8 dBc at fs, 1.71 V and 85 C (doc/crossings.rst, outside CI). `make cload`, outside CI, gives the largest load on OUT at 45 degrees of phase margin as 79.7 pF, 128.3 pF and 48.4 pF at tt, ss_cold and ff_hot.
 
-The specification asks for the offset on the schematic with mismatch. The row above ran on the extracted netlists, whose devices are the same kit devices with the same mismatch terms, so the sample draws differ from the schematic's (0.43 mV there, in the run of the first whole circuit).
+The specification asks for the offset on the schematic with mismatch. The row above ran on the extracted netlists, whose devices are the same kit devices with the same mismatch terms, so the sample draws differ from the schematic's (0.43 mV there, in the run of the first whole circuit, before the enable pin).
 
-Each drawn block also has its own configuration of kind analog, in which DRC (KLayout's deck and Magic's full rules), LVS and extraction must pass and one row holds on that block alone. These figures come from the `signoff run` of each in the same CI run. Each of the three ends SIGNOFF PASS, and jarlin_rnet's planted layout fault (one unit strapped into the wrong string) is caught by LVS.
+Each drawn block also has its own configuration of kind analog, in which DRC (KLayout's deck and Magic's full rules), LVS and extraction must pass and one row holds on that block alone. These figures come from the `signoff run` of each in the same CI run, except the wiring, which is the sum of the capacitors in `signoff extract`'s netlist of the same layouts. Each of the three ends SIGNOFF PASS, and jarlin_rnet's planted layout fault (one unit strapped into the wrong string) is caught by LVS.
 
 | Block | Area | Wiring | Row on the block alone | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| jarlin_ref | 3,749 um2 | 358 fF | IBP and IBN into diode loads like the amplifier's | 5 uA to 20 uA | 10.08, 10.13 uA | 7.20, 7.12 uA | 13.92, 14.16 uA |
-| jarlin_amp | 33,704 um2 | 1,971 fF | open-loop gain at 10 Hz | at least 66.4 dB | 85.5 dB | 87.6 dB | 80.8 dB |
+| jarlin_ref | 5,241 um2 | 501 fF | IBP and IBN into diode loads like the amplifier's | 5 uA to 20 uA | 10.08, 10.13 uA | 7.20, 7.12 uA | 13.86, 14.10 uA |
+| jarlin_amp | 34,279 um2 | 2,112 fF | open-loop gain at 10 Hz | at least 66.4 dB | 85.5 dB | 87.6 dB | 80.8 dB |
 | jarlin_rnet | 2,878 um2 | 88 fF | R2/R1 error of the worse side, extracted with wire resistance | at most 0.1% | 0.0005% | 0.0004% | 0.0005% |
 
 ![jarlin_amp](doc/figures/jarlin_amp_layout.png)
 
-The pictures in doc/figures/ are drawn from the built GDS by scripts/plot_layout.py. The crossings of the specification's ranges (ten corners, outside CI) are in doc/crossings.rst, and every row holds there. The whole circuit's configuration plants two circuit faults, each in both views of its block: R2a one unit short in the network's array table (caught by the gain row, and as a second entry by the model's gain-error row) and the reference's start-up injection held off (caught by the startup row). `signoff/pending` holds no open item of the specification. It lists what the architecture plans beyond the specification and is not built yet, the enable pin and the drawn macro, and CI prints it.
+The pictures in doc/figures/ are drawn from the built GDS by scripts/plot_layout.py. The crossings of the specification's ranges (ten corners, outside CI) are in doc/crossings.rst, and every row holds there. The whole circuit's configuration plants three circuit faults, each in both views of its block: R2a one unit short in the network's array table (caught by the gain row, and as a second entry by the model's gain-error row), the reference's start-up injection held off (caught by the startup row), and the start-up's series switch driven from the disable line instead of the enable line, so that it stays open after enabling (caught by the wakeup row, which reads the run's 75 us at every corner). `signoff/pending` holds no open item of the specification. It lists what the architecture plans beyond the specification and is not built yet, the drawn macro and the chopped input stage, and CI prints it.
 
 ## Getting started
 
@@ -86,7 +100,7 @@ Other targets are `make layout` (draws the three blocks in batch Magic into buil
 |---|---|
 | spice/ | one subcircuit a block: jarlin_ref, jarlin_amp, jarlin_rnet (generated by scripts/make_rnet.py from layout/jarlin_rnet.table) and the top level jarlin |
 | layout/ | one Magic script a drawn block, the batch driver build.tcl, and jarlin_rnet.table, the network's array order, which its netlist and its layout both read |
-| benches/ | ngspice decks, one a bench except idle.sp, which serves both the offset and the supply bench, and startup.sp, which serves the startup bench and its mismatch form, the rejection benches psrr.sp and cmrr.sp, and measure.py, which turns each run's data into its figures |
+| benches/ | ngspice decks, one a bench except idle.sp, which serves both the offset and the supply bench, and startup.sp and enable.sp, which serve their benches and the mismatch forms, the rejection benches psrr.sp and cmrr.sp, toggle.sp for EN's mode changes, rig.inc, the copy of the IP with its probes that the startup, enable and toggle decks place, and measure.py, which turns each run's data into its figures |
 | signoff/ | the sign-off configuration of the whole circuit and one of each drawn block, the locked limits and the pending list |
 | crossings/ | the crossing corners and the configurations that run the benches there |
 | scripts/ | the network generator, the layout pictures, the datasheet plots and the reader of the load sweep (largest_load.py) |
