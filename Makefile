@@ -2,7 +2,7 @@
 CONFIG := signoff/jarlin.toml
 CORNERS := tt ss_cold ff_hot
 
-LAYOUT_CELLS := jarlin_ref jarlin_amp jarlin_rnet
+LAYOUT_CELLS := jarlin_ref jarlin_amp jarlin_rnet jarlin
 CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' crossings/corners.toml)
 # configuration and bench of each crossing run, the headroom bench on the schematic since it names devices
 CROSSING_RUNS := jarlin.transfer jarlin.startup jarlin.loop jarlin.hd3 jarlin.headroom jarlin_ref.ref jarlin_amp.amp jarlin_rnet.rnet
@@ -12,7 +12,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 # loads on OUT of the load sweep, outside CI
 CLOADS := 10p,22p,33p,47p,68p,100p,150p,220p
 
-.PHONY: all transfer test signoff headroom rnet layout crossings cload plots clean FORCE
+.PHONY: all transfer test signoff macro-rows headroom rnet layout crossings cload plots clean FORCE
 
 all: transfer
 
@@ -24,6 +24,11 @@ test:
 
 signoff: layout
 	signoff run $(CONFIG)
+
+# The whole circuit's rows on the drawn macro extracted with resistance, outside CI, since its
+# resistor network makes the transients several times slower than on the leaves
+macro-rows: layout
+	signoff run macro/jarlin.toml --only spec
 
 # datasheet plots from the run folders of the last make signoff, which must include the model bench
 plots:
@@ -59,6 +64,9 @@ build/layout/%.gds: layout/%.tcl layout/build.tcl spice/%.spice
 	test -s build/layout/$*.lef
 
 build/layout/jarlin_rnet.gds: layout/jarlin_rnet.table
+
+# the macro reads the leaves' GDS
+build/layout/jarlin.gds: build/layout/jarlin_ref.gds build/layout/jarlin_amp.gds build/layout/jarlin_rnet.gds
 
 # Each bench runs its crossings in turn, since its run folder is shared, and the benches may run in
 # parallel (make -j6 crossings). Every run is kept, failures too.

@@ -249,9 +249,12 @@ def at_frequency(file_name, frequency, values, wanted):
 
 
 def ac(folder):
+    """Closed-loop gain at 1 kHz, and the peaking of the closed-loop response over it in dB."""
     check_alive(folder, MISMATCH_OUT_ERROR_MAX_MV)
     frequency, out, vd = read_vectors(folder, "ac.txt", "frequency", "out", "vd")
-    return {"gain": at_frequency("ac.txt", frequency, np.abs(out / vd), 1e3)}
+    magnitude = np.abs(out / vd)
+    gain = at_frequency("ac.txt", frequency, magnitude, 1e3)
+    return {"gain": gain, "peaking_db": 20 * np.log10(np.max(magnitude) / gain)}
 
 
 def noise(folder):

@@ -212,7 +212,7 @@ def test_ac_allows_the_offset_of_a_mismatch_sample(tmp_path, monkeypatch, capsys
     if alive:
         code, figures, _ = run("ac", tmp_path, monkeypatch, capsys)
         assert code == 0
-        assert figures == {"gain": pytest.approx(20.0, rel=1e-6)}
+        assert figures == {"gain": pytest.approx(20.0, rel=1e-6), "peaking_db": pytest.approx(0.0, abs=1e-6)}
     else:
         assert_fails("ac", tmp_path, monkeypatch, capsys)
 
@@ -375,7 +375,20 @@ def test_ac_gain_interpolated_on_log_frequency(tmp_path, monkeypatch, capsys):
     gain = 20 * (1 + 0.01 * np.log10(frequency / 1e3)) * np.exp(-1j * frequency / 1e6)
     write_table(tmp_path / "ac.txt", ("frequency", frequency), ("out", gain * vd), ("vd", vd))
     code, figures, _ = run("ac", tmp_path, monkeypatch, capsys)
-    assert figures == {"gain": pytest.approx(20.0, abs=1e-5)}
+    assert figures == {"gain": pytest.approx(20.0, abs=1e-5), "peaking_db": pytest.approx(20 * np.log10(1.0305), abs=1e-4)}
+
+
+def test_ac_peaking_of_a_second_order_response(tmp_path, monkeypatch, capsys):
+    write_alive(tmp_path)
+    frequency = np.logspace(1, 8, 7001)
+    ratio = frequency / 3e6
+    quality = 2.0
+    vd = np.ones(len(frequency), complex)
+    write_table(tmp_path / "ac.txt", ("frequency", frequency), ("out", 20 / (1 - ratio**2 + 1j * ratio / quality)), ("vd", vd))
+    code, figures, _ = run("ac", tmp_path, monkeypatch, capsys)
+    peak = quality / np.sqrt(1 - 1 / (4 * quality**2))
+    assert figures["gain"] == pytest.approx(20.0, rel=1e-5)
+    assert figures["peaking_db"] == pytest.approx(20 * np.log10(peak), abs=0.01)
 
 
 def test_ac_outside_sweep_fails(tmp_path, monkeypatch, capsys):
