@@ -20,6 +20,11 @@ xrig vdd en_src out vref_src core_ua startup_ua rig
 * KLU, which gave the same waveforms as the default solver within 1 uV at less than half the CPU time
 .options klu
 
+* 1e15 Ohm from every node to ground, so that the amplifier's tail, undriven while EN is low, stays
+* solvable when the macro's extraction splits it into pieces joined by wire resistance. Over about a
+* thousand nodes it adds a few pA to the disabled current.
+.options rshunt=1e15
+
 .control
 * settled and enabled from the operating point
 tran 10n 75u 0 50n

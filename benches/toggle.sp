@@ -44,6 +44,11 @@ xrig6 vdd_ramp en_src6 out6 vref_src core6 startup6 rig
 * KLU, which gave the same waveforms as the default solver within 1 uV at less than half the CPU time
 .options klu
 
+* 1e15 Ohm from every node to ground, so that the amplifier's tail, undriven while EN is low, stays
+* solvable when the macro's extraction splits it into pieces joined by wire resistance. Over each
+* rig's thousand or so nodes it adds a few pA to the supply current.
+.options rshunt=1e15
+
 .control
 tran 10n 130u 0 50n uic
 set wr_singlescale

@@ -35,7 +35,8 @@ clock.
 The three blocks are drawn in Magic from the kit's device generators. Every electrical figure
 marked extracted below comes from their extracted netlists, the amplifier and the reference with
 capacitance only and the resistor network with its wire resistance as well, with the top level's
-nets between blocks as ideal wires.
+nets between blocks as ideal wires. The macro that places and wires them is drawn too, and The
+drawn macro gives its own figures, on its extraction with resistance.
 
 Pins
 ----
@@ -462,6 +463,252 @@ point agree there within 0.3%. At tt and ss_cold both are nanoamps and the trans
 slowly after the 50 us. The slow edge's own wake-up reads zero, since the circuit wakes as EN
 crosses the trigger's upper threshold, before the edge ends. The dwell shows what that edge costs,
 which is the triggers' crossing current.
+
+The drawn macro
+---------------
+
+Jarlin comes as one macro, cell jarlin, drawn by layout/jarlin.tcl from the three built blocks
+(``make layout`` writes build/layout/jarlin.gds and its LEF abstract). The network sits upside
+down above the amplifier's input pair, so that P and N reach the pair's tracks in 16 um, and
+the reference sits mirrored above the amplifier's bias trunks. P and N run as a pair of equal
+metal3 straps, each crossing the same four tracks, with no other wire beside them. VINP, VINN,
+VREF and OUT leave the network's tracks at their middles on short metal3 wires 1.2 um and 1.3 um
+wide, since they carry the network's current. VSS comes down a metal3 trunk on the left edge to
+the amplifier's ground buses, and VDD down the right to its supply trunk, with metal4 straps
+over the amplifier's long metal2 buses (Design notes, Drawn macro).
+
+.. figure:: figures/jarlin_layout.png
+
+   The macro, drawn by scripts/plot_layout.py from build/layout/jarlin.gds: the network at the
+   top left, the reference at the top right and the amplifier below, every pin on the top edge.
+
+The macro is 245.235 um wide and 216.630 um tall, 53,123 um2, against 42,398 um2 for the three
+blocks alone. Every pin is on metal3 at the top edge, from the LEF's origin at the lower left
+corner. VSS also runs the whole left edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 14 44
+
+   * - Pin
+     - x along the top edge
+     - Width
+     - Notes
+   * - VSS
+     - 0.000 um to 3.000 um
+     - 3.000 um
+     - the trunk down the left edge, to the bottom
+   * - VINN
+     - 28.115 um to 29.315 um
+     - 1.200 um
+     -
+   * - VINP
+     - 30.005 um to 31.205 um
+     - 1.200 um
+     -
+   * - OUT
+     - 43.180 um to 44.490 um
+     - 1.310 um
+     - at the network's feedback tap, so the load current's wire drop stays inside the loop
+   * - VREF
+     - 45.070 um to 46.380 um
+     - 1.310 um
+     -
+   * - EN
+     - 144.300 um to 144.700 um
+     - 0.400 um
+     -
+   * - VDD
+     - 242.300 um to 244.800 um
+     - 2.500 um
+     -
+
+The amplifier's inputs P and N are its high-impedance nodes, so their coupling is offset and
+common-mode error. The table sums the capacitors of the macro's extraction with resistance
+(``signoff extract signoff/jarlin_macro.toml jarlin`` on commit cfa9637, read by
+``scripts/net_capacitance.py``) over the pieces of each net. It leaves out the devices' own gate
+capacitance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 36
+
+   * - Net
+     - to OUT
+     - to VDD
+     - to VSS
+     - all wiring
+   * - P
+     - 0.17 fF
+     - 0.03 fF
+     - 13.61 fF
+     - 98.99 fF
+   * - N
+     - 0.19 fF
+     - 0.03 fF
+     - 16.21 fF
+     - 98.47 fF
+
+The 2.6 fF between P and N to VSS come from the amplifier's own input tracks, which have 7.77 fF
+and 11.19 fF in its extraction alone. The network adds 4.83 fF and 4.28 fF, and the macro's
+straps 1.0 fF and 0.7 fF.
+
+The macro's configuration, signoff/jarlin_macro.toml, runs DRC, LVS (against the leaves'
+schematics), extraction with resistance and the LEF check on the whole, and holds one row. Its
+planted layout fault, P and N crossed in the macro's wiring, is caught by LVS. The figures come
+from ``signoff run signoff/jarlin_macro.toml`` on commit cfa9637, which ends SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 16 9 9 9 9
+
+   * - Parameter
+     - Conditions
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - View
+   * - Closed-loop gain
+     - 1 kHz, ac bench
+     - 19.8 V/V to 20.2 V/V
+     - 19.969
+     - 19.972
+     - 19.954
+     - macro
+   * - Closed-loop peaking
+     - largest gain over 10 Hz to 100 MHz against 1 kHz
+     -
+     - below 1e-6 dB
+     - below 1e-6 dB
+     - below 1e-6 dB
+     - macro
+   * - Wiring
+     - sum of the extracted capacitors
+     -
+     - 2,845 fF
+     -
+     -
+     - macro
+
+The macro's wires take about 0.01% of gain against the blocks with ideal wires between them
+(19.970, 19.973 and 19.956 above). The response has no peak: its largest gain is the
+low-frequency one.
+
+The whole circuit's rows also run on the macro extracted whole with resistance, from
+macro/jarlin.toml (``make macro-rows``, outside CI for its run time, Design notes, Drawn macro).
+The transfer, start-up, noise, HD3, loop, supply and supply-rejection figures come from that run
+on commit cfa9637, which we stopped before its enable benches. The gain, offset, common-mode,
+enable and toggle figures come from ``signoff sim macro/jarlin.toml BENCH --corner C`` with the
+decks of the commit after it. The model bench keeps the blocks, and the headroom bench does not
+run on the macro. Every row holds. The figures on the blocks are in the tables above, within
+0.2 mV of transfer error, 1.1 dB of HD3 and 0.002 V/V of gain of these. The mismatch rows draw
+other samples on the macro, whose devices are numbered flat.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 16 14 14
+
+   * - Row, on the macro
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Transfer error
+     - at most 15 mV
+     - 0.79 mV
+     - 0.93 mV
+     - 1.12 mV
+   * - Start-up settling
+     - at most 50 us
+     - 3.5 us
+     - 4.1 us
+     - 3.2 us
+   * - Start-up with mismatch, slowest of 50
+     - at most 50 us
+     - 3.8 us
+     -
+     -
+   * - Closed-loop gain at 1 kHz
+     - 19.8 V/V to 20.2 V/V
+     - 19.969
+     - 19.972
+     - 19.954
+   * - Gain with mismatch, three sigma of 50
+     - 19.8 V/V to 20.2 V/V
+     - 19.858 to 20.084
+     -
+     -
+   * - Input noise at 10 kHz
+     - at most 25 nV/rtHz
+     - 18.0
+     -
+     -
+   * - HD3 at 50 kHz, 0.8 Vpp out
+     - at most -60 dBc
+     - -86.5 dBc
+     - -83.7 dBc
+     - -90.5 dBc
+   * - Offset sigma of 50
+     - at most 1.5 mV
+     - 0.30 mV
+     -
+     -
+   * - Phase margin
+     - at least 55 deg
+     - 69.1 deg
+     - 73.7 deg
+     - 63.6 deg
+   * - Supply current
+     - at most 550 uA
+     - 399 uA
+     -
+     -
+   * - Common-mode rejection, worst of 50
+     - within 1 mV/V
+     - 0.30 mV/V
+     -
+     -
+   * - Supply rejection at DC
+     - within 0.3 mV/V
+     - -0.008 mV/V
+     - -0.002 mV/V
+     - -0.022 mV/V
+   * - Supply rejection at 100 kHz
+     - at least 40 dB
+     - 53.2 dB
+     - 51.2 dB
+     - 55.6 dB
+   * - Phase margin with 22 pF on OUT
+     - at least 45 deg
+     - 63.4 deg
+     - 69.4 deg
+     - 56.5 deg
+   * - Supply current with EN low
+     - at most 1 uA
+     - 0.002 uA
+     - 0.0007 uA
+     - 0.33 uA
+   * - OUT with EN low
+     - at most 0.1 V
+     - 5.2 mV
+     - 4.8 mV
+     - 6.8 mV
+   * - Wake-up after 50 us disabled
+     - at most 10 us
+     - 4.04 us
+     - 4.65 us
+     - 3.62 us
+   * - Wake-up with mismatch, slowest of 50
+     - at most 10 us
+     - 4.17 us
+     -
+     -
+   * - Slowest wake-up over six changes of EN
+     - at most 10 us
+     - 4.12 us
+     - 4.82 us
+     - 3.66 us
 
 Where the HD3 comes from
 ------------------------

@@ -374,3 +374,83 @@ The start-up bench took twice as long with the enable buffers
    equal. The noise benches keep the default solver, since KLU breaks .noise. The whole of CI
    then took 10 min 14 s on a clean clone of commit 28b1769.
 
+
+Drawn macro
+-----------
+
+The first macro fed the amplifier's ground round its thin ring
+   The first layout/jarlin.tcl took VSS from a strap at the top right corner, onto the
+   amplifier's p-tap ring there and the reference's rails. The amplifier gathers its VSS buses
+   at the left side of that ring, so its 250 uA flowed round 0.23 um of metal1. An operating
+   point at tt of the macro extracted with resistance (a hand deck with the bench harness and DC
+   sources, on the netlist of ``signoff extract signoff/jarlin_macro.toml jarlin``) put pieces of
+   VSS up to 13.3 mV above the pin and pieces of VDD up to 15.4 mV below it. The reference's
+   core current read 3% high there, since its probe reads the degeneration resistor's voltage
+   against the bench's ground. We moved VSS to a 3 um metal3 trunk down the macro's left edge,
+   joined to the amplifier's buses at their left ends, with a metal2 strap along the channel for
+   the network's ring and the reference's rails. The same operating point then gave 3.7 mV on
+   VSS and still 12.6 mV on VDD.
+
+The amplifier's supply buses are 70 Ohm long
+   The rest was inside the amplifier. Its VDD and VSS buses are metal2 0.4 um wide and up to
+   230 um long, fed from one end, and its own configuration extracts capacitance only, so no run
+   had seen them. The macro now runs metal4 straps over four of them, dropped onto each bus 5 to
+   10 times. The same operating point gives at most 1.6 mV on VSS and 5.2 mV on VDD, and DRC and
+   LVS of the macro still pass.
+
+The leaves' GDS share device cells
+   Reading the three GDS into one Magic session warned that five device cells already existed.
+   The enable buffers of the reference and the amplifier use the same generator parameters, and
+   the generator names its cell after them. An XOR in KLayout of each of the five cells in the
+   two GDS, layer by layer, is empty, and their labels agree, so Magic keeping the first copy
+   changes nothing. LVS of the macro passes.
+
+The whole circuit's rows on the macro take too long for CI
+   signoff can list the macro beside the blocks: macro/jarlin.toml includes the whole circuit's
+   configuration and adds cell jarlin extracted with resistance, so every bench but the model's
+   simulates the macro, and the model bench keeps the blocks. ``make macro-rows`` on commit
+   cfa9637 ran its spec group on 8 cores. We stopped it after 68 minutes (368 CPU minutes),
+   once every bench before the enable benches had finished, and ran the rest one bench at a
+   time with ``signoff sim macro/jarlin.toml BENCH --corner C``. One run of each deck on the
+   macro took the times below, against about 9 minutes for the whole configuration on the
+   blocks in CI. So the whole circuit's configuration keeps the blocks, the macro's own
+   configuration holds the gain row in CI, and the README puts the macro's figures beside the
+   blocks'.
+
+   ======================  ==========================================
+   Bench                   One run on the macro
+   ======================  ==========================================
+   transfer                158 s to 176 s
+   startup                 289 s to 304 s
+   startup, a sample       218 s to 315 s
+   hd3                     737 s to 769 s
+   offset, a sample        48 s to 59 s
+   enable                  about 35 s
+   toggle                  242 s to 269 s
+   ======================  ==========================================
+
+   The headroom bench does not run on the macro. It reads each device's operating point by its
+   name in the blocks' hierarchy, and the macro's extraction names its devices flat. It holds no
+   row.
+
+The enable decks stalled on the macro's tail net
+   In the stopped run, and again alone, the enable deck on the macro aborted at ss_cold after
+   20 minutes, 0.3 us after EN falls, with "Timestep too small ... trouble with node
+   xrig.xdut.xamp_tail__w_40_23105t0", a piece of the amplifier's tail net. At tt the enable
+   and toggle decks had not finished when signoff's 30 minute limit ended them. At ff_hot the
+   enable deck took 77 s on one extraction and had run 24 minutes on another extraction of the
+   same layout when we stopped it. Once EN falls, the tail source and the pair are off, and the
+   tail, which is also the pair's well, is held only by subthreshold current. Extracted with
+   capacitance only it is one node. Extracted with resistance it is 131 pieces joined by 265
+   resistors from 2.4 Ohm to 289 kOhm, and we take it that the solver cannot settle that
+   network once nothing drives it. The enable and toggle decks now put 1e15 Ohm from every node
+   to ground (``.options rshunt``). The aborted ss_cold deck, rerun by hand with that line, ran
+   in 11 s, and on the macro the enable deck then takes about 35 s at each corner and the
+   toggle deck about 4 minutes. On the blocks the disabled current at ss_cold moved from
+   0.65411 nA to 0.65485 nA, and the wake-up by one 10 ns step.
+
+signoff took the disabled current at ss_cold for a missing prefix
+   The enable bench prints the disabled current in uA, and at ss_cold it is 0.65 nA, under a
+   thousandth of the 1 uA limit. signoff 1.6c fails a figure that small as one that seems to
+   lack its unit's prefix, so the row read not measured on the blocks too, with or without the
+   line above. The figure is right, so the enable bench lists disabled_ua as printed.

@@ -200,7 +200,9 @@ and are taken with it.
        circuit's. Its wiring was redrawn so that every unit has the same terminal wiring and
        the tracks that carry R1's current are wide and short (Design notes, Layout).
      - ratio row of jarlin_rnet on the network extracted with resistance; gain and
-       gain_mismatch rows of the whole circuit, which simulate the same extraction.
+       gain_mismatch rows of the whole circuit, which simulate the same extraction; the gain
+       row of jarlin_macro on the macro extracted whole with resistance, its LVS against the
+       blocks' schematics.
    * - 19
      - The model bench ran ngspice without the kit's compatibility settings, so its operating
        point stopped at ss_cold on the BSIM4 parameter check, and the design notes blamed

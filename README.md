@@ -2,7 +2,7 @@
 
 Jarlin is a low-side battery-current sense amplifier for a SKY130 power-management chip. It amplifies the voltage across a ground-side shunt by a fixed 20 V/V and centres the output on a 0.9 V reference from the bench, so the fuel-gauge ADC sees 0.5 V to 1.3 V for a shunt voltage of -20 mV to +20 mV. It runs from 1.71 V to 1.98 V and from -40 C to 85 C, and is designed at transistor level in hand-written SPICE for ngspice.
 
-The circuit is a four-resistor difference amplifier around a two-stage operational amplifier. The first stage is a PMOS-input folded cascode, because both inputs sit between 20 mV and 65 mV. The second stage is a PMOS common-source stage with an NMOS current sink, Miller-compensated with a MIM capacitor and a nulling resistor. Its bias point and drain headroom come from the moderate-inversion distortion analysis with modified Bessel functions. A self-biased beta-multiplier reference with start-up feeds every bias current. An enable pin, EN, switches the whole circuit off to leakage: each block takes it into a Schmitt trigger of its own, whose buffered pair clamps every bias line to its rail and re-arms the start-up, so the reference starts again on every rising edge.
+The circuit is a four-resistor difference amplifier around a two-stage operational amplifier. The first stage is a PMOS-input folded cascode, because both inputs sit between 20 mV and 65 mV. The second stage is a PMOS common-source stage with an NMOS current sink, Miller-compensated with a MIM capacitor and a nulling resistor. Its bias point and drain headroom come from the moderate-inversion distortion analysis with modified Bessel functions. A self-biased beta-multiplier reference with start-up feeds every bias current. An enable pin, EN, switches the whole circuit off to leakage: each block takes it into a Schmitt trigger of its own, whose buffered pair clamps every bias line to its rail and re-arms the start-up, so the reference starts again on every rising edge. The three blocks are drawn and placed into one macro, jarlin, with one GDS and one LEF abstract and every pin on its top edge.
 
 ```
                jarlin_rnet                          jarlin_amp
@@ -69,17 +69,44 @@ The hd3 bench also prints HD2 and THD (second to ninth harmonic), which hold no 
 
 The specification asks for the offset on the schematic with mismatch. The row above ran on the extracted netlists, whose devices are the same kit devices with the same mismatch terms, so the sample draws differ from the schematic's (0.43 mV there, in the run of the first whole circuit, before the enable pin).
 
-Each drawn block also has its own configuration of kind analog, in which DRC (KLayout's deck and Magic's full rules), LVS and extraction must pass and one row holds on that block alone. These figures come from the `signoff run` of each in the same CI run, except the wiring, which is the sum of the capacitors in `signoff extract`'s netlist of the same layouts. Each of the three ends SIGNOFF PASS, and jarlin_rnet's planted layout fault (one unit strapped into the wrong string) is caught by LVS.
+Each drawn block, and the macro, also has its own configuration of kind analog, in which DRC (KLayout's deck and Magic's full rules), LVS and extraction must pass and one row holds on that cell alone. The blocks' figures come from the `signoff run` of each in the same CI run, except the wiring, which is the sum of the capacitors in `signoff extract`'s netlist of the same layouts. The macro's come from `signoff run signoff/jarlin_macro.toml` on commit cfa9637. The macro is extracted whole with wire resistance, and its LVS reads the blocks' schematics. Each of the four ends SIGNOFF PASS. jarlin_rnet's planted layout fault (one unit strapped into the wrong string) and the macro's (P and N crossed in its wiring) are caught by LVS.
 
 | Block | Area | Wiring | Row on the block alone | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | jarlin_ref | 5,241 um2 | 501 fF | IBP and IBN into diode loads like the amplifier's | 5 uA to 20 uA | 10.08, 10.13 uA | 7.20, 7.12 uA | 13.86, 14.10 uA |
 | jarlin_amp | 34,279 um2 | 2,112 fF | open-loop gain at 10 Hz | at least 66.4 dB | 85.5 dB | 87.6 dB | 80.8 dB |
 | jarlin_rnet | 2,878 um2 | 88 fF | R2/R1 error of the worse side, extracted with wire resistance | at most 0.1% | 0.0005% | 0.0004% | 0.0005% |
+| jarlin, the macro | 53,123 um2 | 2,845 fF | closed-loop gain at 1 kHz, extracted whole with wire resistance | 19.8 to 20.2 V/V | 19.969 | 19.972 | 19.954 |
 
-![jarlin_amp](doc/figures/jarlin_amp_layout.png)
+The macro is 245.2 um by 216.6 um. The network sits above the amplifier's input pair, so that P and N reach it as a pair of equal short straps, and the reference above the amplifier's bias trunks. Its ac bench also prints the closed-loop peaking, which is below 1e-6 dB at every corner: the response has no peak. The datasheet gives the pin positions from the LEF and the extracted capacitance of P and N.
 
-The pictures in doc/figures/ are drawn from the built GDS by scripts/plot_layout.py. The crossings of the specification's ranges (ten corners, outside CI) are in doc/crossings.rst, and every row holds there. The whole circuit's configuration plants three circuit faults, each in both views of its block: R2a one unit short in the network's array table (caught by the gain row, and as a second entry by the model's gain-error row), the reference's start-up injection held off (caught by the startup row), and the start-up's series switch driven from the disable line instead of the enable line, so that it stays open after enabling (caught by the wakeup row, which reads the run's 75 us at every corner). `signoff/pending` holds no open item of the specification. It lists what the architecture plans beyond the specification and is not built yet, the drawn macro and the chopped input stage, and CI prints it.
+![jarlin](doc/figures/jarlin_layout.png)
+
+The whole circuit's rows also run on the macro extracted whole with resistance, from macro/jarlin.toml (`make macro-rows`, outside CI, since its benches take over an hour on 8 cores). The table puts the macro's figures beside the blocks' from the tables above. The transfer, start-up, noise, HD3, loop, supply and supply-rejection figures come from that run on commit cfa9637, stopped before its enable benches. The gain, offset, common-mode, enable and toggle figures come from `signoff sim macro/jarlin.toml BENCH --corner C` with the decks of the commit after it, whose enable and toggle decks can run on the macro (doc/design_notes.rst, The enable decks stalled on the macro's tail net). Every row holds on the macro. The mismatch rows draw other samples on the macro, whose devices are numbered flat, so its offset sigma reads 0.30 mV against 0.39 mV.
+
+| Row | Limit | tt blocks | tt macro | ss_cold blocks | ss_cold macro | ff_hot blocks | ff_hot macro |
+|---|---|---|---|---|---|---|---|
+| Transfer error | at most 15 mV | 0.85 mV | 0.79 mV | 0.97 mV | 0.93 mV | 0.99 mV | 1.12 mV |
+| Start-up settling | at most 50 us | 3.5 us | 3.5 us | 4.1 us | 4.1 us | 3.2 us | 3.2 us |
+| Start-up with mismatch, slowest | at most 50 us | 3.8 us | 3.8 us | | | | |
+| Closed-loop gain at 1 kHz | 19.8 to 20.2 V/V | 19.970 | 19.969 | 19.973 | 19.972 | 19.956 | 19.954 |
+| Gain with mismatch, three sigma | 19.8 to 20.2 V/V | 19.841 to 20.084 | 19.858 to 20.084 | | | | |
+| Input noise at 10 kHz | at most 25 nV/rtHz | 17.9 | 18.0 | | | | |
+| HD3 at 50 kHz, 0.8 Vpp out | at most -60 dBc | -87.6 dBc | -86.5 dBc | -84.7 dBc | -83.7 dBc | -91.1 dBc | -90.5 dBc |
+| Offset sigma | at most 1.5 mV | 0.39 mV | 0.30 mV | | | | |
+| Phase margin | at least 55 deg | 69.1 deg | 69.1 deg | 73.7 deg | 73.7 deg | 63.6 deg | 63.6 deg |
+| Supply current | at most 550 uA | 398 uA | 399 uA | | | | |
+| Common-mode rejection, worst sample | within 1 mV/V | 0.34 mV/V | 0.30 mV/V | | | | |
+| Supply rejection at DC | within 0.3 mV/V | -0.008 mV/V | -0.008 mV/V | -0.002 mV/V | -0.002 mV/V | -0.021 mV/V | -0.022 mV/V |
+| Supply rejection at 100 kHz | at least 40 dB | 53.3 dB | 53.2 dB | 51.3 dB | 51.2 dB | 55.7 dB | 55.6 dB |
+| Phase margin with 22 pF on OUT | at least 45 deg | 63.4 deg | 63.4 deg | 69.4 deg | 69.4 deg | 56.5 deg | 56.5 deg |
+| Supply current with EN low | at most 1 uA | 0.002 uA | 0.002 uA | 0.0007 uA | 0.0007 uA | 0.33 uA | 0.33 uA |
+| OUT with EN low | at most 0.1 V | 5.2 mV | 5.2 mV | 4.8 mV | 4.8 mV | 6.8 mV | 6.8 mV |
+| Wake-up after 50 us disabled | at most 10 us | 4.04 us | 4.04 us | 4.65 us | 4.65 us | 3.61 us | 3.62 us |
+| Wake-up with mismatch, slowest | at most 10 us | 4.34 us | 4.17 us | | | | |
+| Slowest wake-up over six changes of EN | at most 10 us | 4.12 us | 4.12 us | 4.81 us | 4.82 us | 3.66 us | 3.66 us |
+
+The pictures in doc/figures/ are drawn from the built GDS by scripts/plot_layout.py. The crossings of the specification's ranges (ten corners, outside CI) are in doc/crossings.rst, and every row holds there. The whole circuit's configuration plants three circuit faults, each in both views of its block: R2a one unit short in the network's array table (caught by the gain row, and as a second entry by the model's gain-error row), the reference's start-up injection held off (caught by the startup row), and the start-up's series switch driven from the disable line instead of the enable line, so that it stays open after enabling (caught by the wakeup row, which reads the run's 75 us at every corner). `signoff/pending` holds no open item of the specification. It lists what the architecture plans beyond the specification and is not built yet, the chopped input stage, and CI prints it.
 
 ## Getting started
 
@@ -92,18 +119,19 @@ python3 -m pip install numpy scipy pytest && make
 python3 -m pip install numpy scipy pytest && make test
 ```
 
-Other targets are `make layout` (draws the three blocks in batch Magic into build/layout/, a GDS and a LEF abstract of each), `make signoff` (the whole sign-off run), `make headroom` (VDS - VDsat of every saturated device at the three corners, on the schematic), `make rnet` (types out the resistor network from its table), `make plots` (the datasheet plots in doc/figures/ from the run folders of the last `make signoff`), `make -j6 crossings` (the crossing corners, outside CI) and `make cload` (the loop bench over loads from 10 pF to 220 pF at the three corners and the largest load at 45 degrees, outside CI). CI runs `.ci/run`, which installs what it uses, builds the network and the layouts from source, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints the open items.
+Other targets are `make layout` (draws the three blocks and then the macro in batch Magic into build/layout/, a GDS and a LEF abstract of each), `make macro-rows` (the whole circuit's rows on the macro extracted with resistance, outside CI), `make signoff` (the whole sign-off run), `make headroom` (VDS - VDsat of every saturated device at the three corners, on the schematic), `make rnet` (types out the resistor network from its table), `make plots` (the datasheet plots in doc/figures/ from the run folders of the last `make signoff`), `make -j6 crossings` (the crossing corners, outside CI) and `make cload` (the loop bench over loads from 10 pF to 220 pF at the three corners and the largest load at 45 degrees, outside CI). CI runs `.ci/run`, which installs what it uses, builds the network and the layouts from source, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints the open items.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block: jarlin_ref, jarlin_amp, jarlin_rnet (generated by scripts/make_rnet.py from layout/jarlin_rnet.table) and the top level jarlin |
-| layout/ | one Magic script a drawn block, the batch driver build.tcl, and jarlin_rnet.table, the network's array order, which its netlist and its layout both read |
+| layout/ | one Magic script a drawn block, jarlin.tcl for the macro that places them, the batch driver build.tcl, and jarlin_rnet.table, the network's array order, which its netlist and its layout both read |
 | benches/ | ngspice decks, one a bench except idle.sp, which serves both the offset and the supply bench, and startup.sp and enable.sp, which serve their benches and the mismatch forms, the rejection benches psrr.sp and cmrr.sp, toggle.sp for EN's mode changes, rig.inc, the copy of the IP with its probes that the startup, enable and toggle decks place, and measure.py, which turns each run's data into its figures |
-| signoff/ | the sign-off configuration of the whole circuit and one of each drawn block, the locked limits and the pending list |
+| signoff/ | the sign-off configuration of the whole circuit, one of each drawn block and one of the macro, the locked limits and the pending list |
+| macro/ | the configuration that runs the whole circuit's rows on the macro, outside CI |
 | crossings/ | the crossing corners and the configurations that run the benches there |
-| scripts/ | the network generator, the layout pictures, the datasheet plots and the reader of the load sweep (largest_load.py) |
+| scripts/ | the network generator, the layout pictures, the datasheet plots, the reader of the load sweep (largest_load.py) and the sum of extracted capacitance between nets (net_capacitance.py) |
 | model/ | the Python model (jarlin_model.py), its command bench (bench.py) and the decks of its block simulations |
-| tests/ | pytest tests of the measurement code, the model, the generator, the headroom, the dead-reference case and the readers of the datasheet plots; tests/cases holds their inputs and tests/faults the planted faults |
+| tests/ | pytest tests of the measurement code, the model, the generator, the headroom, the dead-reference case, the readers of the datasheet plots and the capacitance sum; tests/cases holds their inputs and tests/faults the planted faults |
 | doc/ | datasheet, design review, design notes, crossings, and the plots and layout pictures in doc/figures |
