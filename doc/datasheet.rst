@@ -150,7 +150,7 @@ Electrical characteristics
 --------------------------
 
 The figures come from the ``signoff run signoff/jarlin.toml`` inside one ``.ci/run`` on a clean
-clone of commit 28b1769, with the layouts built from source. The view says which netlist made
+clone of commit 1aa3613, with the layouts built from source. The view says which netlist made
 each figure: extracted (the drawn blocks' extraction) or model (the Python model, fitted from
 its own block simulations of the extracted blocks at the same corner). The limits are the
 specification's. Rows that the specification sets at the typical corner alone were run there
@@ -186,7 +186,7 @@ only, and mismatch rows take 50 fixed-seed samples at tt.
      - at most 15 mV
      - 0.85 mV
      - 0.97 mV
-     - 0.99 mV
+     - 0.98 mV
      - extracted
    * - Input noise density
      - 10 kHz, feedback network included, .noise
@@ -321,7 +321,7 @@ only, and mismatch rows take 50 fixed-seed samples at tt.
      - at most 3 dB
      - 0.24 dB
      - 0.63 dB
-     - 1.91 dB
+     - 1.90 dB
      - model
    * - Gain error of the model
      - 1 kHz, from the network's ratio and the loop gain; row at tt
@@ -433,7 +433,7 @@ core's, and it is counted from the end of EN's last rising edge.
      - after 50 us disabled
      - at most 10 us
      - 4.04 us
-     - 4.65 us
+     - 4.64 us
      - 3.61 us
      - extracted
    * - Wake-up time with mismatch
@@ -448,7 +448,7 @@ core's, and it is counted from the end of EN's last rising edge.
      - at most 10 us
      - 4.12 us
      - 4.81 us
-     - 3.66 us
+     - 3.65 us
      - extracted
    * - Supply current with EN at VDD/2
      - second half of the 10 us dwell, both triggers still off
@@ -556,7 +556,8 @@ straps 1.0 fF and 0.7 fF.
 The macro's configuration, signoff/jarlin_macro.toml, runs DRC, LVS (against the leaves'
 schematics), extraction with resistance and the LEF check on the whole, and holds one row. Its
 planted layout fault, P and N crossed in the macro's wiring, is caught by LVS. The figures come
-from ``signoff run signoff/jarlin_macro.toml`` on commit cfa9637, which ends SIGNOFF PASS.
+from ``signoff run signoff/jarlin_macro.toml`` inside the CI run on commit 1aa3613, which
+ends SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1

@@ -415,7 +415,8 @@ The whole circuit's rows on the macro take too long for CI
    macro took the times below, against about 9 minutes for the whole configuration on the
    blocks in CI. So the whole circuit's configuration keeps the blocks, the macro's own
    configuration holds the gain row in CI, and the README puts the macro's figures beside the
-   blocks'.
+   blocks'. With the macro's configuration, the whole of CI took 10 min 5 s on a clean clone of
+   commit 1aa3613.
 
    ======================  ==========================================
    Bench                   One run on the macro

@@ -32,11 +32,11 @@ OUT = VREF + 20 (VINP - VINN) in the linear range.
 
 ## Results
 
-The three blocks are drawn in Magic from the kit's device generators, and every row of the whole circuit simulates their extracted netlists: the amplifier and the reference with capacitance only, and the resistor network with its wire resistance too, since wire in series with R1 is gain error. The figures below come from the `signoff run signoff/jarlin.toml` inside one `.ci/run` on a clean clone of commit 28b1769, with the layouts built from source. The model rows come from the model bench of the same run, which fits its parameters from its own block simulations of the extracted blocks at each corner. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the full table, the plots and what changed from the 65 nm design. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors). Mismatch rows take 50 fixed-seed samples at tt.
+The three blocks are drawn in Magic from the kit's device generators, and every row of the whole circuit simulates their extracted netlists: the amplifier and the reference with capacitance only, and the resistor network with its wire resistance too, since wire in series with R1 is gain error. The figures below come from the `signoff run signoff/jarlin.toml` inside one `.ci/run` on a clean clone of commit 1aa3613, with the layouts built from source. The model rows come from the model bench of the same run, which fits its parameters from its own block simulations of the extracted blocks at each corner. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the full table, the plots and what changed from the 65 nm design. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors). Mismatch rows take 50 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Transfer error, -20 mV to +20 mV at 30 mV and 55 mV common mode | at most 15 mV | 0.85 mV | 0.97 mV | 0.99 mV | extracted |
+| Transfer error, -20 mV to +20 mV at 30 mV and 55 mV common mode | at most 15 mV | 0.85 mV | 0.97 mV | 0.98 mV | extracted |
 | Start-up settling, worst of three supply ramps | at most 50 us | 3.5 us | 4.1 us | 3.2 us | extracted |
 | Start-up with mismatch, slowest of 50 samples | at most 50 us | 3.8 us | | | extracted |
 | Closed-loop gain at 1 kHz | 19.8 to 20.2 V/V | 19.970 | 19.973 | 19.956 | extracted |
@@ -60,16 +60,16 @@ Beyond the specification, the project holds rows of its own, each with its reaso
 | Phase margin with 22 pF on OUT | at least 45 deg | 63.4 deg | 69.4 deg | 56.5 deg | extracted |
 | Supply current with EN low, last 20 us of 50 us disabled | at most 1 uA | 0.002 uA | 0.0007 uA | 0.33 uA | extracted |
 | OUT with EN low | at most 0.1 V | 5.2 mV | 4.8 mV | 6.8 mV | extracted |
-| Wake-up after 50 us disabled | at most 10 us | 4.04 us | 4.65 us | 3.61 us | extracted |
+| Wake-up after 50 us disabled | at most 10 us | 4.04 us | 4.64 us | 3.61 us | extracted |
 | Wake-up with mismatch, slowest of 50 samples | at most 10 us | 4.34 us | | | extracted |
-| Slowest wake-up over six changes of EN | at most 10 us | 4.12 us | 4.81 us | 3.66 us | extracted |
-| Model HD3 against transistors at every corner | within 3 dB | 0.24 dB | 0.63 dB | 1.91 dB | model |
+| Slowest wake-up over six changes of EN | at most 10 us | 4.12 us | 4.81 us | 3.65 us | extracted |
+| Model HD3 against transistors at every corner | within 3 dB | 0.24 dB | 0.63 dB | 1.90 dB | model |
 
 The hd3 bench also prints HD2 and THD (second to ninth harmonic), which hold no row: HD2 is -78.8, -77.5 and -76.1 dBc and THD -78.2, -76.7 and -76.0 dBc at tt, ss_cold and ff_hot. The enable bench prints the VREF pin current, 16.1 uA, 14.7 uA and 18.1 uA at tt, ss_cold and ff_hot, the same enabled and disabled, and the toggle bench the supply current while EN dwells at VDD/2, 3.3 uA, 2.0 uA and 5.7 uA. The worst HD3 over the crossings of the specification's ranges is -75.8 dBc at fs, 1.71 V and 85 C (doc/crossings.rst, outside CI). `make cload`, outside CI, gives the largest load on OUT at 45 degrees of phase margin as 79.7 pF, 128.3 pF and 48.4 pF at tt, ss_cold and ff_hot.
 
 The specification asks for the offset on the schematic with mismatch. The row above ran on the extracted netlists, whose devices are the same kit devices with the same mismatch terms, so the sample draws differ from the schematic's (0.43 mV there, in the run of the first whole circuit, before the enable pin).
 
-Each drawn block, and the macro, also has its own configuration of kind analog, in which DRC (KLayout's deck and Magic's full rules), LVS and extraction must pass and one row holds on that cell alone. The blocks' figures come from the `signoff run` of each in the same CI run, except the wiring, which is the sum of the capacitors in `signoff extract`'s netlist of the same layouts. The macro's come from `signoff run signoff/jarlin_macro.toml` on commit cfa9637. The macro is extracted whole with wire resistance, and its LVS reads the blocks' schematics. Each of the four ends SIGNOFF PASS. jarlin_rnet's planted layout fault (one unit strapped into the wrong string) and the macro's (P and N crossed in its wiring) are caught by LVS.
+Each drawn block, and the macro, also has its own configuration of kind analog, in which DRC (KLayout's deck and Magic's full rules), LVS and extraction must pass and one row holds on that cell alone. The blocks' figures come from the `signoff run` of each in the same CI run, except the wiring, which is the sum of the capacitors in `signoff extract`'s netlist of the same layouts. The macro's come from `signoff run signoff/jarlin_macro.toml` in the same CI run. The macro is extracted whole with wire resistance, and its LVS reads the blocks' schematics. Each of the four ends SIGNOFF PASS. jarlin_rnet's planted layout fault (one unit strapped into the wrong string) and the macro's (P and N crossed in its wiring) are caught by LVS.
 
 | Block | Area | Wiring | Row on the block alone | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -82,11 +82,11 @@ The macro is 245.2 um by 216.6 um. The network sits above the amplifier's input 
 
 ![jarlin](doc/figures/jarlin_layout.png)
 
-The whole circuit's rows also run on the macro extracted whole with resistance, from macro/jarlin.toml (`make macro-rows`, outside CI, since its benches take over an hour on 8 cores). The table puts the macro's figures beside the blocks' from the tables above. The transfer, start-up, noise, HD3, loop, supply and supply-rejection figures come from that run on commit cfa9637, stopped before its enable benches. The gain, offset, common-mode, enable and toggle figures come from `signoff sim macro/jarlin.toml BENCH --corner C` with the decks of the commit after it, whose enable and toggle decks can run on the macro (doc/design_notes.rst, The enable decks stalled on the macro's tail net). Every row holds on the macro. The mismatch rows draw other samples on the macro, whose devices are numbered flat, so its offset sigma reads 0.30 mV against 0.39 mV.
+The whole circuit's rows also run on the macro extracted whole with resistance, from macro/jarlin.toml (`make macro-rows`, outside CI, since its benches take over an hour on 8 cores). The table puts the macro's figures beside the blocks' from the tables above. The transfer, start-up, noise, HD3, loop, supply and supply-rejection figures come from that run on commit cfa9637, stopped before its enable benches. The gain, offset, common-mode, enable and toggle figures come from `signoff sim macro/jarlin.toml BENCH --corner C` with the decks of the commit after it, whose enable and toggle decks can run on the macro (Design notes, The enable decks stalled on the macro's tail net). Every row holds on the macro. The mismatch rows draw other samples on the macro, whose devices are numbered flat, so its offset sigma reads 0.30 mV against 0.39 mV.
 
 | Row | Limit | tt blocks | tt macro | ss_cold blocks | ss_cold macro | ff_hot blocks | ff_hot macro |
 |---|---|---|---|---|---|---|---|
-| Transfer error | at most 15 mV | 0.85 mV | 0.79 mV | 0.97 mV | 0.93 mV | 0.99 mV | 1.12 mV |
+| Transfer error | at most 15 mV | 0.85 mV | 0.79 mV | 0.97 mV | 0.93 mV | 0.98 mV | 1.12 mV |
 | Start-up settling | at most 50 us | 3.5 us | 3.5 us | 4.1 us | 4.1 us | 3.2 us | 3.2 us |
 | Start-up with mismatch, slowest | at most 50 us | 3.8 us | 3.8 us | | | | |
 | Closed-loop gain at 1 kHz | 19.8 to 20.2 V/V | 19.970 | 19.969 | 19.973 | 19.972 | 19.956 | 19.954 |
@@ -102,9 +102,9 @@ The whole circuit's rows also run on the macro extracted whole with resistance, 
 | Phase margin with 22 pF on OUT | at least 45 deg | 63.4 deg | 63.4 deg | 69.4 deg | 69.4 deg | 56.5 deg | 56.5 deg |
 | Supply current with EN low | at most 1 uA | 0.002 uA | 0.002 uA | 0.0007 uA | 0.0007 uA | 0.33 uA | 0.33 uA |
 | OUT with EN low | at most 0.1 V | 5.2 mV | 5.2 mV | 4.8 mV | 4.8 mV | 6.8 mV | 6.8 mV |
-| Wake-up after 50 us disabled | at most 10 us | 4.04 us | 4.04 us | 4.65 us | 4.65 us | 3.61 us | 3.62 us |
+| Wake-up after 50 us disabled | at most 10 us | 4.04 us | 4.04 us | 4.64 us | 4.65 us | 3.61 us | 3.62 us |
 | Wake-up with mismatch, slowest | at most 10 us | 4.34 us | 4.17 us | | | | |
-| Slowest wake-up over six changes of EN | at most 10 us | 4.12 us | 4.12 us | 4.81 us | 4.82 us | 3.66 us | 3.66 us |
+| Slowest wake-up over six changes of EN | at most 10 us | 4.12 us | 4.12 us | 4.81 us | 4.82 us | 3.65 us | 3.66 us |
 
 The pictures in doc/figures/ are drawn from the built GDS by scripts/plot_layout.py. The crossings of the specification's ranges (ten corners, outside CI) are in doc/crossings.rst, and every row holds there. The whole circuit's configuration plants three circuit faults, each in both views of its block: R2a one unit short in the network's array table (caught by the gain row, and as a second entry by the model's gain-error row), the reference's start-up injection held off (caught by the startup row), and the start-up's series switch driven from the disable line instead of the enable line, so that it stays open after enabling (caught by the wakeup row, which reads the run's 75 us at every corner). `signoff/pending` holds no open item of the specification. It lists what the architecture plans beyond the specification and is not built yet, the chopped input stage, and CI prints it.
 
