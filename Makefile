@@ -65,8 +65,10 @@ build/layout/%.gds: layout/%.tcl layout/build.tcl spice/%.spice
 
 build/layout/jarlin_rnet.gds: layout/jarlin_rnet.table
 
+build/layout/jarlin_amp.gds: layout/geometry.tcl
+
 # the macro reads the leaves' GDS
-build/layout/jarlin.gds: build/layout/jarlin_ref.gds build/layout/jarlin_amp.gds build/layout/jarlin_rnet.gds
+build/layout/jarlin.gds: build/layout/jarlin_ref.gds build/layout/jarlin_amp.gds build/layout/jarlin_rnet.gds layout/geometry.tcl
 
 # Each bench runs its crossings in turn, since its run folder is shared, and the benches may run in
 # parallel (make -j6 crossings). Every run is kept, failures too.

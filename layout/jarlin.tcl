@@ -3,18 +3,7 @@
 # amplifier's input pair, the reference mirrored above its bias trunks, and a channel between
 # them carries OUT on metal4, IBP and EN on metal3 and IBN on metal4 where it crosses IBP.
 
-proc on_grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    set xa [on_grid [expr {min($x1, $x2)}]]
-    set xb [on_grid [expr {max($x1, $x2)}]]
-    set ya [on_grid [expr {min($y1, $y2)}]]
-    set yb [on_grid [expr {max($y1, $y2)}]]
-    box ${xa}um ${ya}um ${xb}um ${yb}um
-    paint $layer
-}
+source layout/geometry.tcl
 
 # A wire of the given width along x or along y
 proc hwire {layer y x1 x2 width} {
@@ -25,25 +14,6 @@ proc hwire {layer y x1 x2 width} {
 proc vwire {layer x y1 y2 width} {
     set h [expr {$width / 2.0}]
     rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
-}
-
-# Contacts of size w by h centred on x y, with the metal on either side
-proc via1 {x y {w 0.26} {h 0.26}} {
-    rect metal1 [expr {$x - $w/2 - 0.03}] [expr {$y - $h/2 - 0.03}] [expr {$x + $w/2 + 0.03}] [expr {$y + $h/2 + 0.03}]
-    rect metal2 [expr {$x - $w/2 - 0.07}] [expr {$y - $h/2 - 0.07}] [expr {$x + $w/2 + 0.07}] [expr {$y + $h/2 + 0.07}]
-    rect via1 [expr {$x - $w/2}] [expr {$y - $h/2}] [expr {$x + $w/2}] [expr {$y + $h/2}]
-}
-
-proc via2 {x y {w 0.28} {h 0.28}} {
-    rect metal2 [expr {$x - $w/2 - 0.06}] [expr {$y - $h/2 - 0.06}] [expr {$x + $w/2 + 0.06}] [expr {$y + $h/2 + 0.06}]
-    rect metal3 [expr {$x - $w/2 - 0.11}] [expr {$y - $h/2 - 0.11}] [expr {$x + $w/2 + 0.11}] [expr {$y + $h/2 + 0.11}]
-    rect via2 [expr {$x - $w/2}] [expr {$y - $h/2}] [expr {$x + $w/2}] [expr {$y + $h/2}]
-}
-
-proc via3 {x y {w 0.32} {h 0.32}} {
-    rect metal3 [expr {$x - $w/2 - 0.09}] [expr {$y - $h/2 - 0.09}] [expr {$x + $w/2 + 0.09}] [expr {$y + $h/2 + 0.09}]
-    rect metal4 [expr {$x - $w/2 - 0.09}] [expr {$y - $h/2 - 0.09}] [expr {$x + $w/2 + 0.09}] [expr {$y + $h/2 + 0.09}]
-    rect via3 [expr {$x - $w/2}] [expr {$y - $h/2}] [expr {$x + $w/2}] [expr {$y + $h/2}]
 }
 
 # Pin label over the top end of a metal3 wire

@@ -3,42 +3,7 @@
 # strips running down on metal1 into the channel below it, where horizontal metal2 buses collect
 # them. Vertical metal3 trunks on the right join the buses of one net; VSS is the p-tap ring.
 
-# geometry helpers
-proc on_grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    set xa [on_grid [expr {min($x1, $x2)}]]
-    set xb [on_grid [expr {max($x1, $x2)}]]
-    set ya [on_grid [expr {min($y1, $y2)}]]
-    set yb [on_grid [expr {max($y1, $y2)}]]
-    box ${xa}um ${ya}um ${xb}um ${yb}um
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-proc via1 {x y} {
-    square metal1 $x $y 0.32
-    square metal2 $x $y 0.40
-    square via1 $x $y 0.26
-}
-
-proc via2 {x y} {
-    square metal2 $x $y 0.40
-    square metal3 $x $y 0.50
-    square via2 $x $y 0.28
-}
-
-proc via3 {x y} {
-    square metal3 $x $y 0.50
-    square metal4 $x $y 0.50
-    square via3 $x $y 0.32
-}
+source layout/geometry.tcl
 
 proc label_at {name layer x y} {
     box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
