@@ -84,27 +84,27 @@ The macro is 245.2 um by 216.6 um. The network sits above the amplifier's input 
 
 The whole circuit's rows also run on the macro extracted whole with resistance, from macro/jarlin.toml (`make macro-rows`, outside CI, since its benches take over an hour on 8 cores). The table puts the macro's figures beside the blocks' from the tables above. The transfer, start-up, noise, HD3, loop, supply and supply-rejection figures come from that run on commit cfa9637, stopped before its enable benches. The gain, offset, common-mode, enable and toggle figures come from `signoff sim macro/jarlin.toml BENCH --corner C` with the decks of the commit after it, whose enable and toggle decks can run on the macro (Design notes, The enable decks stalled on the macro's tail net). Every row holds on the macro. The mismatch rows draw other samples on the macro, whose devices are numbered flat, so its offset sigma reads 0.30 mV against 0.39 mV.
 
-| Row | Limit | tt blocks | tt macro | ss_cold blocks | ss_cold macro | ff_hot blocks | ff_hot macro |
-|---|---|---|---|---|---|---|---|
-| Transfer error | at most 15 mV | 0.85 mV | 0.79 mV | 0.97 mV | 0.93 mV | 0.98 mV | 1.12 mV |
-| Start-up settling | at most 50 us | 3.5 us | 3.5 us | 4.1 us | 4.1 us | 3.2 us | 3.2 us |
-| Start-up with mismatch, slowest | at most 50 us | 3.8 us | 3.8 us | | | | |
-| Closed-loop gain at 1 kHz | 19.8 to 20.2 V/V | 19.970 | 19.969 | 19.973 | 19.972 | 19.956 | 19.954 |
-| Gain with mismatch, three sigma | 19.8 to 20.2 V/V | 19.841 to 20.084 | 19.858 to 20.084 | | | | |
-| Input noise at 10 kHz | at most 25 nV/rtHz | 17.9 | 18.0 | | | | |
-| HD3 at 50 kHz, 0.8 Vpp out | at most -60 dBc | -87.6 dBc | -86.5 dBc | -84.7 dBc | -83.7 dBc | -91.1 dBc | -90.5 dBc |
-| Offset sigma | at most 1.5 mV | 0.39 mV | 0.30 mV | | | | |
-| Phase margin | at least 55 deg | 69.1 deg | 69.1 deg | 73.7 deg | 73.7 deg | 63.6 deg | 63.6 deg |
-| Supply current | at most 550 uA | 398 uA | 399 uA | | | | |
-| Common-mode rejection, worst sample | within 1 mV/V | 0.34 mV/V | 0.30 mV/V | | | | |
-| Supply rejection at DC | within 0.3 mV/V | -0.008 mV/V | -0.008 mV/V | -0.002 mV/V | -0.002 mV/V | -0.021 mV/V | -0.022 mV/V |
-| Supply rejection at 100 kHz | at least 40 dB | 53.3 dB | 53.2 dB | 51.3 dB | 51.2 dB | 55.7 dB | 55.6 dB |
-| Phase margin with 22 pF on OUT | at least 45 deg | 63.4 deg | 63.4 deg | 69.4 deg | 69.4 deg | 56.5 deg | 56.5 deg |
-| Supply current with EN low | at most 1 uA | 0.002 uA | 0.002 uA | 0.0007 uA | 0.0007 uA | 0.33 uA | 0.33 uA |
-| OUT with EN low | at most 0.1 V | 5.2 mV | 5.2 mV | 4.8 mV | 4.8 mV | 6.8 mV | 6.8 mV |
-| Wake-up after 50 us disabled | at most 10 us | 4.04 us | 4.04 us | 4.64 us | 4.65 us | 3.61 us | 3.62 us |
-| Wake-up with mismatch, slowest | at most 10 us | 4.34 us | 4.17 us | | | | |
-| Slowest wake-up over six changes of EN | at most 10 us | 4.12 us | 4.12 us | 4.81 us | 4.82 us | 3.65 us | 3.66 us |
+| Row | Limit | tt blocks | tt macro | ss_cold blocks | ss_cold macro | ff_hot blocks | ff_hot macro | Source |
+|---|---|---|---|---|---|---|---|---|
+| Transfer error | at most 15 mV | 0.85 mV | 0.79 mV | 0.97 mV | 0.93 mV | 0.98 mV | 1.12 mV | extracted |
+| Start-up settling | at most 50 us | 3.5 us | 3.5 us | 4.1 us | 4.1 us | 3.2 us | 3.2 us | extracted |
+| Start-up with mismatch, slowest | at most 50 us | 3.8 us | 3.8 us | | | | | extracted |
+| Closed-loop gain at 1 kHz | 19.8 to 20.2 V/V | 19.970 | 19.969 | 19.973 | 19.972 | 19.956 | 19.954 | extracted |
+| Gain with mismatch, three sigma | 19.8 to 20.2 V/V | 19.841 to 20.084 | 19.858 to 20.084 | | | | | extracted |
+| Input noise at 10 kHz | at most 25 nV/rtHz | 17.9 | 18.0 | | | | | extracted |
+| HD3 at 50 kHz, 0.8 Vpp out | at most -60 dBc | -87.6 dBc | -86.5 dBc | -84.7 dBc | -83.7 dBc | -91.1 dBc | -90.5 dBc | extracted |
+| Offset sigma | at most 1.5 mV | 0.39 mV | 0.30 mV | | | | | extracted |
+| Phase margin | at least 55 deg | 69.1 deg | 69.1 deg | 73.7 deg | 73.7 deg | 63.6 deg | 63.6 deg | extracted |
+| Supply current | at most 550 uA | 398 uA | 399 uA | | | | | extracted |
+| Common-mode rejection, worst sample | within 1 mV/V | 0.34 mV/V | 0.30 mV/V | | | | | extracted |
+| Supply rejection at DC | within 0.3 mV/V | -0.008 mV/V | -0.008 mV/V | -0.002 mV/V | -0.002 mV/V | -0.021 mV/V | -0.022 mV/V | extracted |
+| Supply rejection at 100 kHz | at least 40 dB | 53.3 dB | 53.2 dB | 51.3 dB | 51.2 dB | 55.7 dB | 55.6 dB | extracted |
+| Phase margin with 22 pF on OUT | at least 45 deg | 63.4 deg | 63.4 deg | 69.4 deg | 69.4 deg | 56.5 deg | 56.5 deg | extracted |
+| Supply current with EN low | at most 1 uA | 0.002 uA | 0.002 uA | 0.0007 uA | 0.0007 uA | 0.33 uA | 0.33 uA | extracted |
+| OUT with EN low | at most 0.1 V | 5.2 mV | 5.2 mV | 4.8 mV | 4.8 mV | 6.8 mV | 6.8 mV | extracted |
+| Wake-up after 50 us disabled | at most 10 us | 4.04 us | 4.04 us | 4.64 us | 4.65 us | 3.61 us | 3.62 us | extracted |
+| Wake-up with mismatch, slowest | at most 10 us | 4.34 us | 4.17 us | | | | | extracted |
+| Slowest wake-up over six changes of EN | at most 10 us | 4.12 us | 4.12 us | 4.81 us | 4.82 us | 3.65 us | 3.66 us | extracted |
 
 The pictures in doc/figures/ are drawn from the built GDS by scripts/plot_layout.py. The crossings of the specification's ranges (ten corners, outside CI) are in doc/crossings.rst, and every row holds there. The whole circuit's configuration plants three circuit faults, each in both views of its block: R2a one unit short in the network's array table (caught by the gain row, and as a second entry by the model's gain-error row), the reference's start-up injection held off (caught by the startup row), and the start-up's series switch driven from the disable line instead of the enable line, so that it stays open after enabling (caught by the wakeup row, which reads the run's 75 us at every corner). `signoff/pending` holds no open item of the specification. It lists what the architecture plans beyond the specification and is not built yet, the chopped input stage, and CI prints it.
 
