@@ -2,7 +2,7 @@
 CONFIG := signoff/jarlin.toml
 CORNERS := tt ss_cold ff_hot
 
-LAYOUT_CELLS := jarlin_ref jarlin_amp jarlin_rnet jarlin
+LAYOUT_CELLS := jarlin_ref jarlin_amp jarlin_rnet jarlin_clk jarlin
 CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' crossings/corners.toml)
 # configuration and bench of each crossing run, the headroom bench on the schematic since it names devices
 CROSSING_RUNS := jarlin.transfer jarlin.startup jarlin.loop jarlin.hd3 jarlin.headroom jarlin_ref.ref jarlin_amp.amp jarlin_rnet.rnet
@@ -12,7 +12,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 # loads on OUT of the load sweep, outside CI
 CLOADS := 10p,22p,33p,47p,68p,100p,150p,220p
 
-.PHONY: all transfer test signoff macro-rows headroom rnet layout crossings cload plots clean FORCE
+.PHONY: all transfer test signoff macro-rows headroom rnet layout crossings cload plots plot-chop clean FORCE
 
 all: transfer
 
@@ -33,6 +33,12 @@ macro-rows: layout
 # datasheet plots from the run folders of the last make signoff, which must include the model bench
 plots:
 	python3 scripts/plot_datasheet.py
+
+# The chopper plot from one mismatch sample with CHOP low and high at tt. signoff sim exits non-zero
+# because the CHOP-low run misses the chopped rows, as it must, so the plot script checks the runs.
+plot-chop: layout
+	-signoff sim $(CONFIG) chop_mismatch --corner tt --samples 2 --at chop=0,1 -j 4 --out build/signoff/plot_chop
+	python3 scripts/plot_datasheet.py build/signoff/plot_chop --only chop
 
 headroom:
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) headroom --corner $$corner --schematic || exit 1; done
@@ -67,8 +73,10 @@ build/layout/jarlin_rnet.gds: layout/jarlin_rnet.table
 
 build/layout/jarlin_amp.gds: layout/geometry.tcl
 
+build/layout/jarlin_clk.gds: layout/geometry.tcl
+
 # the macro reads the leaves' GDS
-build/layout/jarlin.gds: build/layout/jarlin_ref.gds build/layout/jarlin_amp.gds build/layout/jarlin_rnet.gds layout/geometry.tcl
+build/layout/jarlin.gds: build/layout/jarlin_ref.gds build/layout/jarlin_amp.gds build/layout/jarlin_rnet.gds build/layout/jarlin_clk.gds layout/geometry.tcl
 
 # Each bench runs its crossings in turn, since its run folder is shared, and the benches may run in
 # parallel (make -j6 crossings). Every run is kept, failures too.

@@ -1,9 +1,17 @@
 * Jarlin amplifier alone: open-loop gain with the loop closed for DC only
-xdut vdd 0 en inp inn out ibp ibn jarlin_amp
+xdut vdd 0 en inp inn out ibp ibn phase1 phase2 fold1 fold2 load1_n load2_n jarlin_amp
 
 vsupply vdd 0 {vdd}
 ren vdd en 1k
 vrefsrc vref 0 {vref}
+
+* choppers held still in phase 1
+rphase1 vdd phase1 1k
+rphase2 phase2 0 1k
+rfold1 vdd fold1 1k
+rfold2 fold2 0 1k
+rload1 load1_n 0 1k
+rload2 vdd load2_n 1k
 
 * bench bias currents in place of the reference
 iibp vdd ibp dc 10u

@@ -1,9 +1,20 @@
 * Jarlin bench harness
 * The including deck drives vdd, the common mode cm and the shunt voltage vd.
-xdut vdd 0 en vinp vinn vref out jarlin
+xdut vdd 0 en chop clk vinp vinn vref out jarlin
 
 * enable held high from the supply
 ren vdd en 1k
+
+* CHOP and CLK at VSS through 1 kOhm. A row with chop = 1 raises CHOP at 100 ns and runs CLK at
+* fclk, starting low, with 10 ns edges. CHOP starts low so that the operating point finds the
+* divider held in phase 1 rather than balanced between its two states.
+.param chop=0 fclk=2meg
+vchop_shape chop_shape 0 pwl(0 0 100n 0 110n 1)
+bchop chop_src 0 v = {chop}*v(vdd)*v(chop_shape)
+rchop chop_src chop 1k
+vclock clock 0 pulse(0 1 {0.5/fclk} 10n 10n {0.5/fclk-10n} {1/fclk})
+bclk clk_src 0 v = {chop}*v(vdd)*v(clock)
+rclk clk_src clk 1k
 
 * reference from the bench through 10 Ohm
 vrefsrc vref_src 0 {vref}

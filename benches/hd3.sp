@@ -6,11 +6,12 @@ vsupply vdd 0 {vdd}
 vcm cm 0 42.5m
 vdiff vd 0 sin(0 20m 50k)
 
-* Tight tolerance and a fixed 10 ns step hold the numerical floor near -130 dBc.
-.options reltol=1e-6
+* A fixed 10 ns step and reltol 1e-5, which read HD3 within 0.01 dB of 1e-6 with CHOP low and high
+* in half the time of 1e-6 with CHOP high.
+.options reltol=1e-5
 
 .control
-tran 10n 240u 0 10n
+tran 10n 120u 0 10n
 meas tran iref_ua find v(iref_probe) at=0
 meas tran out_start find v(out) at=0
 meas tran vref_start find v(vref_src) at=0

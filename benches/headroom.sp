@@ -10,8 +10,9 @@ vdiff vd 0 0
 echo "case device margin_v" > headroom.txt
 echo "iref_ua out_error_mv" > alive.txt
 
-* Devices left out on purpose: the cascode-bias triode device and the reference's start-up
-* pull-up, sense device and switches, which sit in triode or off by design.
+* Devices left out on purpose: the cascode-bias triode device, the source-side device of each load
+* stack, the chopper switches and the reference's start-up pull-up, sense device and switches,
+* which sit in triode or off by design.
 
 * OUT at VREF (common mode 42.5 mV), at the top of the swing (inputs 65 and 45 mV)
 * and at the bottom (inputs 20 and 40 mV), with vd = 1.6 (cm - 42.5 mV)
@@ -32,7 +33,7 @@ foreach case 42.5m 55m 30m
     let margin = abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
     echo "$case $dev $&margin" >> headroom.txt
   end
-  foreach dev xamp.xloada xamp.xloadb xamp.xout
+  foreach dev xamp.xloada1 xamp.xloadb1 xamp.xout
     let margin = abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
     echo "$case $dev $&margin" >> headroom.txt
   end

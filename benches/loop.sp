@@ -5,13 +5,18 @@
 
 * the top level, opened between the amplifier output amp_out and OUT
 xref vdd 0 en ibp ibn jarlin_ref
-xamp vdd 0 en p n amp_out ibp ibn jarlin_amp
+xclk vdd 0 en chop clk phase1 phase2 fold1 fold2 load1_n load2_n jarlin_clk
+xamp vdd 0 en p n amp_out ibp ibn phase1 phase2 fold1 fold2 load1_n load2_n jarlin_amp
 xrnet vinp vinn vref p n out 0 jarlin_rnet
 vprobe amp_out out dc 0 ac 1
 iprobe 0 amp_out dc 0 ac 0
 
 vsupply vdd 0 {vdd}
 ren vdd en 1k
+
+* choppers held in phase 1
+rchop chop 0 1k
+rclk clk 0 1k
 vrefsrc vref_src 0 {vref}
 rref vref_src vref 10
 vinp inp_src 0 42.5m

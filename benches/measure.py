@@ -38,13 +38,21 @@ STARTUP_CURRENT_FRACTION = 0.01
 
 # HD3
 HD3_FREQUENCY_HZ = 50e3
-HD3_PERIODS = 8
+HD3_PERIODS = 4
 HD3_FUNDAMENTAL_V = 0.4
 HD3_FUNDAMENTAL_TOLERANCE = 0.01
 # THD sums the second to the ninth harmonic
 THD_HARMONICS = 9
 
 SUPPLY_WINDOW_S = 10e-6
+
+# Chopper: CLK at 2 MHz in every bench, so the chopper's period is 1 us
+CHOPPER_PERIOD_S = 1e-6
+CHOP_PERIODS = 20
+RIPPLE_PERIODS = 10
+# The transfer reads OUT over the last whole chopper periods of each step, which with CHOP low is
+# the settled level
+TRANSFER_PERIODS = 2
 
 # Disabled state: the supply current is averaged over the last 20 us of at least 50 us with EN low
 DISABLED_SPAN_S = 50e-6
@@ -186,7 +194,8 @@ def transfer(folder):
     ends = flat_step_ends(time, vd)
     if len(ends) < 2:
         raise BadRun(f"transfer.txt has {len(ends)} flat steps of vd, and the transfer needs two or more.")
-    error = out[ends] - vref[ends] - GAIN * vd[ends]
+    span = TRANSFER_PERIODS * CHOPPER_PERIOD_S
+    error = [window_mean(time, out - vref, time[end] - span, time[end]) - GAIN * vd[end] for end in ends]
     return {"error_mv": np.max(np.abs(error)) * 1e3, "steps": len(ends)}
 
 
@@ -397,6 +406,30 @@ def supply(folder):
     return {"idd_ua": window_mean(time, idd_ua, start, time[-1])}
 
 
+def chop(folder):
+    """P - N and OUT against VREF over the last whole chopper periods with CHOP high, the ripple on
+    OUT and the supply current.
+
+    Every sample is checked with the mismatch bench's alive window, since OUT carries a square
+    wave of 21 times the amplifier's own offset.
+    """
+    check_alive(folder, MISMATCH_OUT_ERROR_MAX_MV)
+    time, input_uv, out, vref, idd_ua = read_vectors(folder, "chop.txt", "time", "input_uv", "out", "vref", "idd_ua")
+    require_increasing("chop.txt", "time", time)
+    stop = time[-1]
+    start = stop - CHOP_PERIODS * CHOPPER_PERIOD_S
+    if start < time[0]:
+        raise BadRun(f"chop.txt spans less than {CHOP_PERIODS} chopper periods.")
+
+    last = time >= stop - RIPPLE_PERIODS * CHOPPER_PERIOD_S
+    return {
+        "residual_uv": window_mean(time, input_uv, start, stop),
+        "offset_mv": window_mean(time, out - vref, start, stop) * 1e3 / GAIN,
+        "ripple_mv": np.ptp(out[last]) * 1e3,
+        "idd_ua": window_mean(time, idd_ua, start, stop),
+    }
+
+
 def enable(folder, mismatch=False):
     """The disabled state after a settled enabled run, and the wake-up from EN's rising edge.
 
@@ -541,6 +574,7 @@ BENCHES = {
     "enable": enable,
     "enable_mismatch": enable_mismatch,
     "toggle": toggle,
+    "chop": chop,
 }
 
 

@@ -1,9 +1,11 @@
 * Jarlin rig: one copy of the IP with its own reference, inputs, ADC load and enable resistor
-* EN comes through 1 kOhm from en_src. The core and start-up currents are read from replicas of the
+* EN and CLK come through 1 kOhm from en_src and clk_src, and CHOP is held low through 1 kOhm. The core and start-up currents are read from replicas of the
 * reference's two resistors at the same voltages, so that no source sits inside the IP.
-.subckt rig vdd en_src out vref_src core_ua startup_ua
-xdut vdd 0 en vinp vinn vref out jarlin
+.subckt rig vdd en_src clk_src out vref_src core_ua startup_ua
+xdut vdd 0 en chop clk vinp vinn vref out jarlin
 ren en_src en 1k
+rchop chop 0 1k
+rclk clk_src clk 1k
 rref vref_src vref 10
 vinp inp_src 0 52.5m
 vinn inn_src 0 32.5m

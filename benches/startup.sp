@@ -11,9 +11,9 @@ vrefsrc vref_src 0 {vref}
 vramp1 vdd1 0 pwl(0 0 {tfast} {vdd})
 vramp2 vdd2 0 pwl(0 0 {tslow} {vdd})
 vramp3 vdd3 0 pwl(0 0 {tstep} {vdd})
-xrig1 vdd1 vdd1 out1 vref_src core1 startup1 rig
-xrig2 vdd2 vdd2 out2 vref_src core2 startup2 rig
-xrig3 vdd3 vdd3 out3 vref_src core3 startup3 rig
+xrig1 vdd1 vdd1 0 out1 vref_src core1 startup1 rig
+xrig2 vdd2 vdd2 0 out2 vref_src core2 startup2 rig
+xrig3 vdd3 vdd3 0 out3 vref_src core3 startup3 rig
 
 * Gear integration, because under the trapezoidal rule the start-up current read 35 nA to 55 nA
 * of ringing until the next breakpoint, which held the 1% criterion long after the core had settled.

@@ -31,12 +31,12 @@ ben4 en_src4 0 v = v(vdd_step)*v(en_shape4)
 ben5 en_src5 0 v = v(vdd_slow)*v(en_shape5)
 ben6 en_src6 0 v = v(vdd_ramp)*v(en_shape6)
 
-xrig1 vdd_step en_src1 out1 vref_src core1 startup1 rig
-xrig2 vdd_step en_src2 out2 vref_src core2 startup2 rig
-xrig3 vdd_step en_src3 out3 vref_src core3 startup3 rig
-xrig4 vdd_step en_src4 out4 vref_src core4 startup4 rig
-xrig5 vdd_slow en_src5 out5 vref_src core5 startup5 rig
-xrig6 vdd_ramp en_src6 out6 vref_src core6 startup6 rig
+xrig1 vdd_step en_src1 0 out1 vref_src core1 startup1 rig
+xrig2 vdd_step en_src2 0 out2 vref_src core2 startup2 rig
+xrig3 vdd_step en_src3 0 out3 vref_src core3 startup3 rig
+xrig4 vdd_step en_src4 0 out4 vref_src core4 startup4 rig
+xrig5 vdd_slow en_src5 0 out5 vref_src core5 startup5 rig
+xrig6 vdd_ramp en_src6 0 out6 vref_src core6 startup6 rig
 
 * Gear integration, as in the startup bench, so that the start-up current settles without ringing
 .options method=gear

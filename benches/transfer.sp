@@ -7,7 +7,7 @@
 vsupply vdd 0 pwl(0 0 10u {vdd})
 
 * staircase of -20, -10, 0, +10, +20 mV at 30 mV and then 55 mV common mode
-.param t0=140u step=40u edge=1u
+.param t0=40u step=25u edge=1u
 vcm cm 0 pwl(0 30m {t0+4*step} 30m {t0+4*step+edge} 55m)
 vdiff vd 0 pwl(0 -20m
 + {t0} -20m {t0+edge} -10m
@@ -21,10 +21,10 @@ vdiff vd 0 pwl(0 -20m
 + {t0+8*step} 10m {t0+8*step+edge} 20m)
 
 .control
-tran 0.1u 500u
-meas tran iref_ua find v(iref_probe) at=219u
-meas tran out_alive find v(out) at=219u
-meas tran vref_alive find v(vref_src) at=219u
+tran 0.1u 290u
+meas tran iref_ua find v(iref_probe) at=89u
+meas tran out_alive find v(out) at=89u
+meas tran vref_alive find v(vref_src) at=89u
 let out_error_mv = 1000*(out_alive - vref_alive)
 echo "iref_ua out_error_mv" > alive.txt
 echo "$&iref_ua $&out_error_mv" >> alive.txt

@@ -455,3 +455,114 @@ signoff took the disabled current at ss_cold for a missing prefix
    thousandth of the 1 uA limit. signoff 1.6c fails a figure that small as one that seems to
    lack its unit's prefix, so the row read not measured on the blocks too, with or without the
    line above. The figure is right, so the enable bench lists disabled_ua as printed.
+
+Chopped input stage
+-------------------
+
+The figures in this section come from the schematic through ``signoff sim --schematic``, or
+from hand runs of copies of those run folders, at the corner named, unless a note says
+extracted.
+
+Timing of the chopped deck
+   Before writing any chopped row we timed one 20 us transient of the whole circuit at tt with
+   CHOP high and CLK at 2 MHz (benches/chop.sp, then 20 us long, with a 1 ns step). It took
+   20,589 points and 20.7 s on one thread. The step sets the points: with a 10 ns step it took
+   3,339 points and 6.3 s, with 2 ns and reltol 1e-4 15,367 points and 21.8 s. P - N over whole
+   periods read 7.18 uV at 1 ns, 7.21 uV at 0.5 ns, 7.19 uV at 1 ns with reltol 1e-5, 7.39 uV at
+   2 ns and 8.91 uV at 10 ns, so the residual needs the 1 ns step and the default tolerance
+   suffices. That is about one second a microsecond, so the chopped benches are sized as below.
+
+   ==========================  ========================  =========================================
+   Bench                       Length                    One run
+   ==========================  ========================  =========================================
+   chop, chop_mismatch         24 us                     about 46 s at tt extracted
+   transfer with CHOP, first   500 us                    129 s at tt schematic, 548 s at ss_cold
+                                                         extracted
+   hd3 with CHOP, first        240 us, reltol 1e-6       594 s at tt schematic
+   hd3 with CHOP               240 us, reltol 1e-5       316 s at tt schematic, 847 s at ss_cold
+                                                         extracted
+   hd3 with CHOP, now          120 us, reltol 1e-5       151 s at tt schematic
+   ==========================  ========================  =========================================
+
+   Three chopped hd3 and three chopped transfer runs of that length would have cost about 50
+   CPU minutes, half the whole configuration's spec group before, and the longest single run
+   would have set CI's time. So the hd3 bench went to reltol 1e-5 and 4 periods after 40 us
+   (120 us), and the transfer staircase to 25 us steps after 40 us (290 us), for CHOP low and
+   high alike. HD3 at tt on the schematic moved by 0.002 dB chopping and 0.14 dB unchopped
+   (-88.30 dBc against -88.16 dBc), and the transfer reads OUT over its last two chopper
+   periods of each step, which with CHOP low is the settled level.
+
+The divider raced through both latches
+   The first divider took the master-slave flip-flop's clock and its complement straight from the
+   NAND that gates CLK. CLK's 10 ns edges left that node slow, and while clock and its complement
+   crossed, both transmission-gate latches were open. The flip-flop then skipped or repeated
+   edges at random. Two inverters now square the gate's output before the complement is made,
+   so the two cross within one sharp inverter's delay, well under the five gates of the divider's
+   loop.
+
+CH3 must break before it makes
+   As a check of the plan's choice, we drove CH3 from the overlapping phases of CH2 for one run
+   at tt and ff_hot. During the overlap o1 and dg are shorted through two switches, and the
+   residual went to -68 uV at tt and +62 uV at ff_hot. CH3 keeps its own phases with a one-gate
+   break.
+
+The mirror's positional offset held the residual near 12 uV
+   As first built, with the plain lvt load of L = 5 um and CH2 and CH3 switching at the start of
+   CH1's gap, P - N over 20 whole periods read 7.2 uV at tt, 11.7 uV at ss_cold and -12.6 uV at
+   ff_hot. Held still in phase 1 the same circuit reads 5.2 uV, 7.4 uV and -10.7 uV, so most of
+   it is the offset that follows the positions and not the devices. o1 sits 9.4 mV, 24.2 mV and
+   -10.0 mV below dg at the three corners, because the output PMOS at L = 1 um and the load at
+   L = 5 um take their thresholds from different bins and run at different current densities.
+   We made three attempts, each at the three corners.
+
+   1. A low-voltage cascode on the load, biased by a replica stacked on a triode device, and
+      then by a narrow diode. At ff_hot, VSG of the output PMOS is 0.58 V, which must hold the
+      load's VDsat, the switch's drop and the cascode's VDsat. Either the load or the cascode
+      left saturation at ff_hot (P - N at rest -8 uV to -149 uV over six bias sizes), as with
+      the unchopped design.
+   2. Other loads of the same gate area, read at rest: L = 8 um gave 0.9, 3.8 and -12.5 uV;
+      stacks of 5, 3 and 2 devices of L = 1, 1.67 and 2.5 um gave 7.9, 8.2, -5.4 uV, then 3.9,
+      5.6, -9.0 uV, then 4.6, 6.2, -8.0 uV. Neighbouring sizes jump: two devices of L = 2 um read
+      32.9 uV at tt chopping and two of L = 3 um -48.7 uV at ff_hot, and unequal stacks (3.5 and
+      1.5 um, 4 and 1 um, 1.5 and 3.5 um, 3 and 2 um) did no better. So the residual's margin
+      here rests on the kit's model bins, and we note it as such.
+   3. CH2 and CH3 moved to the end of CH1's gap. During the gap the gates hold the last input,
+      so the loop's correcting current must keep its sign until CH1 closes the other way. With
+      CH2 making before it breaks over the whole gap, the pair's differential current was
+      shorted for 14 ns at ss_cold and OUT drifted by 0.3 mV each edge. CH2 and CH3 now switch
+      together from the divider's state delayed by two inverters like the gap's, a few gates
+      before CH1 closes, and CH2's overlap is CH3's one-gate break. The gap itself went from
+      two inverters of L = 4 um (15 ns at tt on the block alone) to L = 2 um.
+
+   With the stack of two L = 2.5 um devices and the moved CH2 and CH3, P - N reads 5.3 uV,
+   7.1 uV and -8.7 uV at tt, ss_cold and ff_hot on the schematic.
+
+PHASE2 ran beside one input gate
+   The first drawn choppers read the residual at 3.5 uV, 6.1 uV and -14.7 uV at tt, ss_cold and
+   ff_hot, extracted, against 5.3 uV, 7.1 uV and -8.7 uV on the schematic. After each closing of
+   CH1, P - N jumped by up to 700 uV and the gates gp and gn landed 1 mV apart. The extraction
+   gave 1.74 fF from PHASE2 to gn against 0.10 fF to gp: PHASE2's track ran 54 um along gn, the
+   top track of the gate channel, with nothing between. The gates float through CH1's gap, so
+   the charge that PHASE2 couples onto gn alone is trapped and then dumped into the other input,
+   about 3.4 fC an edge, or 2 fchop dq Rs of about 16 uV. A VSS track now screens the gate
+   channel, and the FOLD and LOAD risers moved off the output PMOS's gate (0.83 fF from FOLD1 to
+   o1) between two VDD screens. Each phase now couples to gp and gn within 0.015 fF, and the
+   residual reads 6.70 uV, 8.97 uV and -10.12 uV, extracted.
+
+Mismatch moves the positional offset through the bias currents
+   With mismatch the residual spread far wider than the chopper's own error: 20 samples at tt
+   on the schematic read -5.4 uV to 18.3 uV, sigma 6.8 uV, with the first three at 9.5, 14.0
+   and 7.2 uV, and 8 samples on the extracted blocks 5.0 uV to 18.8 uV, sigma 4.7 uV. The spread is not the chopped offset leaking (it does not follow the ripple), and
+   a static CH3 puts it at 150 uV. We shifted each device's threshold by 2 mV in turn at tt and
+   read the residual. The unchopped folding cascodes gave 11 uV a mV as first drawn (W = 10 um,
+   L = 0.5 um), since the folding nodes carry their difference by position, so they went to
+   W = 40 um, L = 5 um, which gives 5.2 uV a mV and about 2 uV sigma. What is left comes from
+   the bias currents: 1% more tail current moves the residual by 2.9 uV, because the folded
+   branch carries 80 uA less 60 uA, so the load's 20 uA moves four times as much, and the load
+   stack runs near 0.25 V of overdrive, so its VSG and with it o1 - dg follow. The largest
+   shares are the PMOS bias diode of the tail (3.0 uV sigma), the reference's NMOS diode and
+   output mirrors (1.7 uV and 1.0 uV each), the cascodes (2.2 uV for the pair), the tail
+   (0.9 uV), CH2's switches (0.5 uV each) and the NMOS bias diode (0.6 uV), about 5 uV in all.
+   Lowering it needs a load with far more output resistance, which has no room at ff_hot. A
+   folded branch with more current moves less for each percent of tail current, but its load
+   then has more conductance and overdrive, which takes back most of the gain.

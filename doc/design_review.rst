@@ -71,8 +71,9 @@ First review
      - The HD3 budget left out the Miller loop and the drain-side terms, and small-argument
        Bessel forms fail at y near 15.
      - serious
-     - Output PMOS at L of 1 um, hd3 bench at reltol 1e-6 and a 10 ns step over 8 periods,
-       with a floor shown on known-answer cases. The model adds the Miller loop, the global
+     - Output PMOS at L of 1 um, hd3 bench at a 10 ns step over whole periods (reltol 1e-6
+       and 8 periods then, 1e-5 and 4 periods since the chopped rows, within 0.15 dB), with a
+       floor shown on known-answer cases. The model adds the Miller loop, the global
        loop at 2f and 3f, the drain modulation of the output PMOS and the sink's drain
        conductance from block sweeps, and the Bessel terms with scipy's exact functions to
        order 5.
@@ -277,3 +278,64 @@ cases below were taken along with the pin.
      - Gear integration, the current averaged over the last 20 us of 50 us disabled, and an
        operating point with EN low printed beside it by the same bench.
      - disabled_supply; the enable bench's disabled_op_ua figure.
+
+The chopped input stage
+-----------------------
+
+One reader took the specification, the whole plan with its section on the chopped input stage,
+and the built netlists and benches, and simulated nothing. All five findings were fixed in the
+plan before the choppers were built. The ripple reduction loop is not built yet, so two of them
+are covered only by what the plan holds for it, and signoff/pending lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The ripple loop's integrator had no defined state when the loop does not run: with CHOP
+       low a held correction of up to 1.6 uA is an offset of up to 37 mV at OUT, no .op has a DC
+       path for it, and a stopped CLK lets it integrate its own offset to full scale.
+     - serious
+     - The integrator is held at zero correction by a switch while EN or CHOP is low, and
+       integrates only on the chopper's edges.
+     - Not built yet: the ripple loop and the chop_toggle row are on the pending list. With
+       CHOP low today, every existing row runs with the choppers in the path and holds.
+   * - 23
+     - Break-before-make phases at the folding nodes open the 20 uA branches at every edge and
+       land 25 fC to 50 fC of one sign in o1.
+     - serious
+     - CH2 makes before it breaks, CH3 breaks for one gate's delay on phases of its own, and only
+       CH1 keeps a gap of at least 2 ns. Both switch a few gates before CH1 closes, so the
+       pair's correcting current keeps its sign through the gap (Design notes, The mirror's
+       positional offset held the residual near 12 uV).
+     - jarlin_clk's nonoverlap row at every corner, which also prints CH2's overlap and CH3's
+       break; chop_residual at every corner. chop_ripple, which the finding names, comes with
+       the ripple loop.
+   * - 24
+     - With CH4 ahead of the sense transconductor the ripple loop's own offset reaches OUT one to
+       one, 7.5 mV peak-to-peak at the worst of 20 samples.
+     - serious
+     - A sense stage of gain 20 or more ahead of CH4.
+     - Not built yet: the ripple loop is on the pending list.
+   * - 25
+     - The chopped benches would not fit CI: at about 300 points a microsecond, 31 ripple runs of
+       500 us cost 6 to 25 CPU-hours.
+     - serious
+     - A 20 us chopped deck timed before any row was written, and each chopped bench sized from
+       it.
+     - The timing in the design notes (Timing of the chopped deck) and the CI time of the first
+       chopped landing in the README.
+   * - 26
+     - Without mismatch a static CH3 changes nothing, and OUT against the bench's VREF carries
+       8.2 uV of the bench's 10 Ohm, so chop_residual could neither see its fault nor its own
+       figure.
+     - serious
+     - The residual is read as P - N over whole chopper periods, at every corner without
+       mismatch and in 3 fixed-seed samples at tt.
+     - chop_residual and chop_residual_mismatch; the planted fault ch3_static, caught by
+       chop_residual_mismatch.

@@ -1,7 +1,9 @@
-# Jarlin macro: the three built leaves placed and wired, every pin on the top edge
+# Jarlin macro: the four built leaves placed and wired, every pin on the top edge
 # Lengths in um, in the amplifier's own coordinates. The network sits upside down above the
-# amplifier's input pair, the reference mirrored above its bias trunks, and a channel between
-# them carries OUT on metal4, IBP and EN on metal3 and IBN on metal4 where it crosses IBP.
+# amplifier's input pair, the chopper clock upside down above its phase pins at the east edge,
+# and the reference mirrored between them. OUT, IBP and IBN leave the amplifier's east trunks
+# westward inside its empty top corner, below the phase buses, so that the clock's phase columns
+# cross none of them.
 
 source layout/geometry.tcl
 
@@ -34,29 +36,34 @@ proc place {cell instance orientation x y} {
 
 # leaves as built
 gds readonly true
-foreach leaf {jarlin_amp jarlin_rnet jarlin_ref} {
+foreach leaf {jarlin_amp jarlin_rnet jarlin_ref jarlin_clk} {
     gds read build/layout/$leaf.gds
 }
 load jarlin -silent
 
-# Placement. The network is flipped upside down, so a leaf point x y lands on rnet_x + x,
-# rnet_y - y, and the reference mirrored, so x y lands on ref_x - x, ref_y + y.
+# Placement. The network and the clock are flipped upside down, so a leaf point x y lands on
+# rnet_x + x, rnet_y - y, and the reference mirrored, so x y lands on ref_x - x, ref_y + y.
 set rnet_x 2.0
-set rnet_y 200.6
-set ref_x 236.0
-set ref_y 147.0
-set top 214.5
+set rnet_y 203.735
+set ref_x 188.0
+set ref_y 150.135
+set clk_x 189.65
+set clk_y 176.05
+set top 217.635
 place jarlin_amp xamp 0 0 0
 place jarlin_rnet xrnet v $rnet_x $rnet_y
 place jarlin_ref xref h $ref_x $ref_y
+place jarlin_clk xclk v $clk_x $clk_y
 
 proc rnet_x {x} {global rnet_x; return [expr {$rnet_x + $x}]}
 proc rnet_y {y} {global rnet_y; return [expr {$rnet_y - $y}]}
 proc ref_x {x} {global ref_x; return [expr {$ref_x - $x}]}
 proc ref_y {y} {global ref_y; return [expr {$ref_y + $y}]}
+proc clk_x {x} {global clk_x; return [expr {$clk_x + $x}]}
+proc clk_y {y} {global clk_y; return [expr {$clk_y - $y}]}
 
 # P and N. Both straps span from below the amplifier's INP track to above the network's N track,
-# so that each crosses the same four tracks, one of them through its via.
+# so that each crosses the same tracks and lands on two of them through its vias.
 set strap_bottom 137.0
 set strap_top [expr {[rnet_y 47.36] + 0.2}]
 foreach {net x amp_y rnet_track} {P 9.0 137.425 50.76 N 11.5 138.225 48.36} {
@@ -75,59 +82,98 @@ foreach {net track_x track_y width} {VINN 17.715 -2.0 1.2 VINP 19.605 -4.4 1.2 O
     pin $net $x $width
 }
 
-# OUT from the amplifier's trunk, round the network's right side and down onto its OUT wire
-set out_channel 142.3
+# OUT, IBP and IBN up their trunks into the amplifier's empty corner below the phase buses, and
+# west there: OUT lowest and farthest, IBN on metal4 where it crosses IBP
+set out_corner 130.0
+set ibp_corner 132.0
+set ibn_corner 134.0
+
+# OUT across the buses on metal4, west under the reference, round the network's right side and
+# down onto its OUT wire
+set out_crossing 137.0
+set out_channel 145.435
 set out_column 44.0
-set out_return 212.9
-vwire metal3 224.22 94.0 [expr {$out_channel + 0.25}] 0.5
-via3 224.22 $out_channel
-hwire metal4 $out_channel [expr {$out_column - 0.5}] 224.47 1.0
+set out_return 216.035
+vwire metal3 224.22 94.0 [expr {$out_corner + 0.25}] 0.5
+via3 224.22 $out_corner
+hwire metal4 $out_corner [expr {$out_crossing - 0.5}] 224.47 1.0
+vwire metal4 $out_crossing [expr {$out_corner - 0.5}] [expr {$out_channel + 0.5}] 1.0
+hwire metal4 $out_channel [expr {$out_column - 0.5}] [expr {$out_crossing + 0.5}] 1.0
 vwire metal4 $out_column [expr {$out_channel - 0.5}] [expr {$out_return + 0.5}] 1.0
 hwire metal4 $out_return [rnet_x 32.835] [expr {$out_column + 0.5}] 1.0
 via3 [rnet_x 32.835] $out_return 0.6 0.6
 
-# IBP up the amplifier's trunk, across the channel and into the reference's IBP track
-set ibp_channel 144.1
-set ibp_column 220.0
-vwire metal3 225.42 62.0 [expr {$ibp_channel + 0.25}] 0.5
-hwire metal3 $ibp_channel [expr {$ibp_column - 0.25}] 225.67 0.5
-vwire metal3 $ibp_column [expr {$ibp_channel - 0.25}] [ref_y 28.7] 0.5
+# IBP into the reference's IBP track
+set ibp_column [ref_x 16.0]
+vwire metal3 225.42 62.0 [expr {$ibp_corner + 0.25}] 0.5
+hwire metal3 $ibp_corner [expr {$ibp_column - 0.25}] 225.67 0.5
+vwire metal3 $ibp_column [expr {$ibp_corner - 0.25}] [ref_y 28.7] 0.5
 via2 $ibp_column [ref_y 28.5]
 
-# IBN up its trunk, over IBP on metal4 and into the reference's IBN track
-set ibn_channel 145.3
-set ibn_column 205.0
-vwire metal3 232.62 114.0 [expr {$ibn_channel + 0.25}] 0.5
-via3 232.62 $ibn_channel
-hwire metal4 $ibn_channel $ibn_column 232.62 1.0
-via3 $ibn_column $ibn_channel
-vwire metal3 $ibn_column $ibn_channel [ref_y 15.9] 0.5
+# IBN over IBP into the reference's IBN track
+set ibn_column [ref_x 31.0]
+vwire metal3 232.62 114.0 [expr {$ibn_corner + 0.25}] 0.5
+via3 232.62 $ibn_corner
+hwire metal4 $ibn_corner $ibn_column 232.62 1.0
+via3 $ibn_column $ibn_corner
+vwire metal3 $ibn_column $ibn_corner [ref_y 15.9] 0.5
 via2 $ibn_column [ref_y 15.7]
 
-# EN from the top edge down the reference's EN trunk, across the channel and over the amplifier,
-# east of its input tracks, to the amplifier's EN track
+# Chopper phases straight down from the clock's outputs onto the amplifier's phase buses. Both
+# columns of a pair reach the lower bus, so that each crosses its partner's bus once and the
+# two carry the same wire.
+foreach {first second output_x first_y second_y} {
+    PHASE1 PHASE2 21.805 142.36 141.56
+    FOLD1 FOLD2 23.965 140.76 139.96
+    LOAD1_N LOAD2_N 32.605 139.16 138.36
+} {
+    foreach x [list [clk_x $output_x] [clk_x [expr {$output_x + 1.08}]]] y [list $first_y $second_y] {
+        vwire metal3 $x [expr {$second_y - 0.25}] [clk_y 31.55] 0.5
+        via2 $x $y
+    }
+}
+
+# EN, CHOP and CLK from the clock's left edge to the top edge, EN westmost
+set en_pin [clk_x 1.0]
+foreach {net x leaf_y} [list EN $en_pin 5.09 CHOP [clk_x 3.0] 5.69 CLK [clk_x 5.0] 6.29] {
+    via2 $x [clk_y $leaf_y]
+    vwire metal3 $x [expr {[clk_y $leaf_y] - 0.25}] $top 0.4
+    pin $net $x 0.4
+}
+
+# EN from its pin over the reference and down its EN trunk, across the channel and over the
+# amplifier, east of its input tracks, to the amplifier's EN track
 set en_x [ref_x 100.5]
-set en_channel 143.0
+set en_over 190.5
+set en_channel 146.135
 set en_column 112.0
 set en_track 83.81
-vwire metal3 $en_x [ref_y 28.0] $top 0.4
+hwire metal3 $en_over [expr {$en_x - 0.2}] $en_pin 0.4
+vwire metal3 $en_x [ref_y 28.0] [expr {$en_over + 0.2}] 0.4
 vwire metal3 $en_x [expr {$en_channel - 0.25}] [ref_y 11.6] 0.4
-hwire metal3 $en_channel [expr {$en_column - 0.25}] [expr {$en_x + 0.2}] 0.5
+hwire metal3 $en_channel [expr {$en_x - 0.2}] [expr {$en_column + 0.25}] 0.5
 vwire metal3 $en_column [expr {$en_track - 0.25}] [expr {$en_channel + 0.25}] 0.5
 hwire metal3 $en_track 74.92 [expr {$en_column + 0.25}] 0.5
 via2 74.92 $en_track
-pin EN $en_x 0.4
 
-# VDD from the top edge down to the amplifier's trunk, where its VDD buses meet, through both of
-# the reference's VDD rails. It widens once clear of the amplifier's other trunks.
-set vdd_x 233.82
+# VDD from the top edge down to the amplifier's trunk, where its VDD buses meet, over the clock's
+# right edge and onto its VDD rail. It widens once clear of the amplifier's other trunks.
 rect metal3 233.57 63.3 235.3 141.0
 rect metal3 233.3 141.0 235.8 $top
-foreach rail {22.75 36.75} {
-    via1 $vdd_x [ref_y $rail]
-    via2 $vdd_x [ref_y $rail]
-}
+via2 234.55 [clk_y 13.875] 1.6 0.6
 pin VDD 234.55 2.5
+
+# VDD to both of the reference's rails, on metal4 over the clock's pins
+set vdd_ref [ref_x 2.18]
+set vdd_over [ref_y 36.75]
+via3 234.55 $vdd_over 1.6 0.6
+hwire metal4 $vdd_over [expr {$vdd_ref - 0.3}] 235.3 1.0
+via3 $vdd_ref $vdd_over
+vwire metal3 $vdd_ref [ref_y 22.5] [ref_y 37.0] 0.6
+foreach rail {22.75 36.75} {
+    via1 $vdd_ref [ref_y $rail]
+    via2 $vdd_ref [ref_y $rail]
+}
 
 # VSS trunk down the left edge, joined to the amplifier's VSS buses at their left ends, where the
 # amplifier's ring gathers them, so that its 250 uA does not flow round the thin ring
@@ -163,16 +209,16 @@ foreach {bus right count} {0.5 221.0 10 31.22 221.0 10 64.34 117.5 5} {
     drops $bus 1.0 [expr {$right - 0.4}] $count
 }
 
-# VSS strap along the channel, with the network's ring, the reference's bottom rail and the
-# amplifier's ring bridged onto it on metal1
-set vss_channel 141.7
-hwire metal2 $vss_channel [expr {$vss_x - 1.3}] 236.0 1.2
+# VSS strap along the channel into the clock's lower VSS rail, with the network's ring, the
+# reference's bottom rail and the amplifier's ring bridged onto it on metal1
+set vss_channel 144.835
+hwire metal2 $vss_channel [expr {$vss_x - 1.3}] [clk_x 1.0] 1.2
 via2 $vss_x $vss_channel 2.4 0.8
 foreach x {3.0 20.5 38.0} {
-    vwire metal1 $x 140.395 [rnet_y 57.56] 1.0
+    vwire metal1 $x 143.53 [rnet_y 57.56] 1.0
     via1 $x $vss_channel 0.6 0.8
 }
-foreach x {106.0 150.0 190.0} {
-    vwire metal1 $x 140.395 [ref_y 0.5] 1.0
+foreach x {60.0 120.0 180.0} {
+    vwire metal1 $x 143.53 [ref_y 0.5] 1.0
     via1 $x $vss_channel 0.6 0.8
 }

@@ -2,6 +2,7 @@
 # Lengths in um. Every row of transistors has its gate contacts on top and its source and drain
 # strips running down on metal1 into the channel below it, where horizontal metal2 buses collect
 # them. Vertical metal3 trunks on the right join the buses of one net; VSS is the p-tap ring.
+# The choppers' phases leave on metal2 at the east edge, above the trunks.
 
 source layout/geometry.tcl
 
@@ -99,10 +100,12 @@ proc stub {name net x from} {
     lappend busx($name,$net) $x
 }
 
-# each strip of a device to its net's bus
+# each strip of a device to its net's bus, except strips given no net
 proc drops {name device nets} {
     foreach x [dict get $device strips] net $nets {
-        stub $name $net $x [dict get $device bottom]
+        if {$net ne ""} {
+            stub $name $net $x [dict get $device bottom]
+        }
     }
 }
 
@@ -115,6 +118,8 @@ foreach net $trunk_nets {
     set trunky($net) {}
 }
 set ring_left -3.0
+set ring_right [expr {$trunkx(VDD) + 2.0}]
+set edge [expr {$ring_right + 0.285}]
 
 # metal1 line at y from x to the net's trunk, with its via stack
 proc to_trunk {net x y} {
@@ -125,9 +130,10 @@ proc to_trunk {net x y} {
     lappend trunky($net) $y
 }
 
-# buses of a channel: to the trunk, to the ring for VSS, or local (always for the nets in local)
-proc finish {name {local {}}} {
-    global channels busx trunkx trunky ring_left
+# buses of a channel: to the trunk, to the ring's west or east side for VSS, or local (always
+# for the nets in local)
+proc finish {name {local {}} {side west}} {
+    global channels busx trunkx trunky ring_left ring_right
     dict for {net y} [dict get $channels $name] {
         if {![info exists busx($name,$net)]} continue
         set xs [lsort -real $busx($name,$net)]
@@ -135,6 +141,9 @@ proc finish {name {local {}}} {
         set x2 [expr {[lindex $xs end] + 0.2}]
         if {$net in $local} {
             # bus alone
+        } elseif {$net eq "VSS" && $side eq "east"} {
+            set x2 $ring_right
+            via1 $ring_right $y
         } elseif {$net eq "VSS"} {
             set x1 $ring_left
             via1 $ring_left $y
@@ -183,10 +192,11 @@ proc row_tap {kind name net cursor bottom top} {
     return [expr {$cursor + 1.37}]
 }
 
-# One row of single-finger PMOS units in an n-well band, left to right. The pattern holds a kind
-# letter a unit or "tap", and kinds gives each letter its drain and source nets and an optional
-# side to jog its first finger. Returns the next free x and the placed {kind unit} pairs.
-proc pmos_row {name prefix type w l tap_net cursor bottom top pattern kinds} {
+# One row of PMOS units of nf fingers (one unless given) in an n-well band, left to right. The
+# pattern holds a kind letter a unit or "tap", and kinds gives each letter the nets of its strips
+# and an optional side to jog its first finger. Returns the next free x and the placed
+# {kind unit} pairs.
+proc pmos_row {name prefix type w l tap_net cursor bottom top pattern kinds {nf 1}} {
     set placed {}
     set column 0
     foreach kind $pattern {
@@ -194,7 +204,7 @@ proc pmos_row {name prefix type w l tap_net cursor bottom top pattern kinds} {
             set cursor [row_tap n $name $tap_net $cursor $bottom $top]
             continue
         }
-        set unit [mos $prefix$column $type $w $l 1 $cursor [expr {$bottom - 0.31}]]
+        set unit [mos $prefix$column $type $w $l $nf $cursor [expr {$bottom - 0.31}]]
         set cursor [expr {[dict get $unit right] + 0.06}]
         lassign [dict get $kinds $kind] nets side
         drops $name $unit $nets
@@ -265,6 +275,33 @@ proc link {net x lower upper} {
     lappend busx($upper,$net) $x
 }
 
+# metal3 riser joining a net's buses in two channels where metal1 is in the way
+proc riser {net x lower upper} {
+    global channels busx
+    set y1 [dict get $channels $lower $net]
+    set y2 [dict get $channels $upper $net]
+    rect metal3 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+    via2 $x $y1
+    via2 $x $y2
+    lappend busx($lower,$net) $x
+    lappend busx($upper,$net) $x
+}
+
+# A chopper switch with its finger centred on x, hanging from top, strips down to a channel and
+# gate up to another. The widths are the generator's for the switches' lengths, 0.15 um (NMOS)
+# and 0.35 um (PMOS).
+proc chopper {name type w l nets gate x top strips gates} {
+    set width [expr {[string match pfet* $type] ? 1.29 : 0.73}]
+    set offset [expr {[string match pfet* $type] ? 0.31 : 0.13}]
+    set unit [mos $name $type $w $l 1 [expr {$x - $width / 2.0}] [expr {$top - $w - $offset}]]
+    if {abs([lindex [dict get $unit fingers] 0] - $x) > 0.003} {
+        error "$name: generator width changed"
+    }
+    drops $strips $unit $nets
+    stub $gates $gate $x [expr {[lindex [dict get $unit pad] 0] + 0.3}]
+    return $unit
+}
+
 set channels [dict create]
 
 # NMOS bias family: two rows of 13 units of 25/15 with a p-tap between units. N is the bias
@@ -303,23 +340,29 @@ foreach pattern $nmos_rows {
     set y [expr {[lindex $pad 1] + 0.5}]
 }
 
-# Cascode bias and folding cascodes, all gates on vbn. xncasc is the diode, xntriode the
-# triode device under it. IBP, IBN and VDD serve the clamps, below the rest so that o1 stays short.
-set y [channel B $y {IBP IBN VDD VSS ncasc vbn fa fb o1 dg}]
+# Folding cascodes in four fingers each, gates on vbn. IBP, IBN and VDD serve the clamps, below
+# the rest so that o1 stays short. The cascodes' bias replica sits over channel C east of the
+# second stage, where it has room. Its track's room stays in channel B, so that the rows above
+# keep their places.
+set y [expr {[channel B $y {IBP IBN VDD VSS vbn fa fb o1 dg}] + $bus_pitch}]
 set band_b $y
-set gate_top [expr {$y + 0.5 + 5.0}]
-set ncasc [mos xncasc nfet_01v8 5 0.5 1 2.0 [expr {$gate_top - 5.0 - 0.13}]]
-set ntriode [mos xntriode nfet_01v8 1 5 1 5.0 [expr {$gate_top - 1.0 - 0.13}]]
-set cursor [row_tap p B VSS [dict get $ntriode right] [expr {$gate_top - 5.0}] $gate_top]
-set casca [mos xcasca nfet_01v8 5 0.5 2 $cursor [expr {$gate_top - 5.0 - 0.13}]]
-set cascb [mos xcascb nfet_01v8 5 0.5 2 [expr {[dict get $casca right] + 2.0}] [expr {$gate_top - 5.0 - 0.13}]]
-row_tap p B VSS [dict get $cascb right] [expr {$gate_top - 5.0}] $gate_top
-drops B $ncasc {ncasc vbn}
-jog $ncasc 0 right
-drops B $ntriode {VSS ncasc}
-drops B $casca {fa o1 fa}
-drops B $cascb {fb dg fb}
-gate_line [list $ncasc $ntriode $casca $cascb]
+set gate_top [expr {$y + 0.5 + 10.0}]
+set cursor [row_tap p B VSS 0.6 [expr {$gate_top - 10.0}] $gate_top]
+set casca [mos xcasca nfet_01v8 10 5 4 $cursor [expr {$gate_top - 10.0 - 0.13}]]
+set cascb [mos xcascb nfet_01v8 10 5 4 [expr {[dict get $casca right] + 2.0}] [expr {$gate_top - 10.0 - 0.13}]]
+row_tap p B VSS [dict get $cascb right] [expr {$gate_top - 10.0}] $gate_top
+set centre [expr {([dict get $casca left] + [dict get $cascb right]) / 2.0}]
+
+# The cascodes' sources ca and cb take the fa and fb tracks under the cascodes. fa and fb start
+# east of them and rise with ca and cb to CH2 above.
+dict set channels B ca [dict get $channels B fa]
+dict set channels B cb [dict get $channels B fb]
+drops B $casca {ca o1 ca o1 ca}
+drops B $cascb {cb dg cb dg cb}
+gate_line [list $casca $cascb]
+
+# gate line down to vbn between the cascodes
+stub B vbn $centre [expr {[lindex [dict get $casca pad] 1] - 0.3}]
 
 # Miller capacitor: four 19 x 19 um MIM units in a row on one metal3 bottom plate (OUT). Their
 # top plates (cz) join on a metal4 strap above the row, clear of the bottom plate's metal4 strips.
@@ -397,6 +440,37 @@ link schmitt [expr {$buffer_left - 0.6}] F G
 link enable [expr {$buffer_left - 1.3}] F G
 finish F {VSS VDD}
 finish G
+
+# CH2 over the cascodes, the FOLD1 pair inside the FOLD2 pair and mirrored about the cascodes'
+# centre. Its strips go down to channel H, which risers join to channel B, and its gates up to
+# channel J, which carries FOLD1 and FOLD2 east above the buffer. VSS takes channel H's top
+# track and runs as far east as fb, so that FOLD1's track, the lower one in J, does not see fb.
+set y [channel H [expr {[lindex [dict get $cascb pad] 1] + 0.5}] {fa fb ca cb VSS}]
+set fold_bottom [expr {$y + 0.5}]
+set fold_top [expr {$fold_bottom + 2.0}]
+set fold_gates [channel J [expr {max($buffer_gates, $fold_top + 0.935)}] {FOLD1 FOLD2}]
+
+# switches 0.73 um wide and 0.4 um apart
+set switch_pitch 1.13
+foreach {name nets gate offset} {
+    xch2a2 {fa cb} FOLD2 -1.5
+    xch2a1 {fa ca} FOLD1 -0.5
+    xch2b1 {cb fb} FOLD1 0.5
+    xch2b2 {ca fb} FOLD2 1.5
+} {
+    chopper $name nfet_01v8 2 0.15 $nets $gate [expr {$centre + $offset * $switch_pitch}] $fold_top H J
+}
+
+# taps 0.8 um clear of the outer switches
+foreach x {-3.15 3.15} {
+    stub H VSS [tap p [expr {$centre + $x - 0.285}] $fold_bottom $fold_top] $fold_bottom
+}
+riser ca [lindex [dict get $casca strips] 3] B H
+riser fa $centre B H
+riser cb [lindex [dict get $cascb strips] 1] B H
+riser fb [expr {[dict get $cascb right] + 0.6}] B H
+lappend busx(H,VSS) [expr {[dict get $cascb right] + 1.1}]
+finish H {fa ca cb fb}
 finish B
 
 # cz from the resistor's top contact up to metal4 and across to the top plates
@@ -408,27 +482,84 @@ rect metal4 [expr {$res_cx - 0.25}] [expr {$cz_y - 0.25}] [expr {$res_cx + 0.25}
 rect metal4 [expr {$res_cx - 0.25}] [expr {$strap_y - 0.25}] [expr {$mim_x + 3 * $mim_pitch + 10.2}] [expr {$strap_y + 0.25}]
 set mim_top [expr {$strap_y + 0.25}]
 
-# Load mirror and second stage in one VDD n-well: the lvt load units interdigitated (A is
-# xloada, B the diode xloadb), then xout in eight fingers
-set y [channel C [expr {max($mim_top, $buffer_gates, [lindex [dict get $cascb pad] 1])} + 0.5] {VDD o1 dg OUT}]
+# Load mirror and second stage in one VDD n-well: the lvt load units interdigitated (A on la,
+# B on lb), CH3, then xout in eight fingers. A load unit is one finger of the upper device
+# (xloada0, xloadb0) over one of the lower (xloada1, xloadb1), so its strips are VDD, the stack's
+# middle and the drain. West of CH3 the loads' drains take the o1 and OUT tracks, and dg runs
+# the whole row.
+set y [channel C [expr {max($mim_top, $fold_gates, $buffer_gates, [lindex [dict get $cascb pad] 1])} + 0.5] {VDD o1 dg OUT}]
+dict set channels C lb [dict get $channels C o1]
+dict set channels C la [dict get $channels C OUT]
 set bottom [expr {$y + 0.5}]
 set load_top [expr {$bottom + 10.0}]
 set pattern [concat tap A B B A tap A B B A tap A B B A tap A B B A]
-lassign [pmos_row C xload pfet_01v8_lvt 10 5 VDD 0.6 $bottom $load_top $pattern {
-    A {{VDD o1}}
-    B {{VDD dg} right}
-}] cursor loads
+lassign [pmos_row C xload pfet_01v8_lvt 10 2.5 VDD 0.6 $bottom $load_top $pattern {
+    A {{VDD {} la}}
+    B {{VDD {} lb}}
+} 2] cursor loads
 gate_line [units_of $loads]
+
+# The middle strips join on two metal2 buses over the units rather than in channel C, so that
+# the channel keeps four tracks and the rows above stay put.
+set middle_y [dict create A [expr {$bottom + 5.0}] B [expr {$bottom + 7.0}]]
+foreach item $loads {
+    lassign $item kind unit
+    set x [lindex [dict get $unit strips] 1]
+    via1 $x [dict get $middle_y $kind]
+    lappend middle_x($kind) $x
+}
+foreach kind {A B} {
+    set xs [lsort -real $middle_x($kind)]
+    set middle [dict get $middle_y $kind]
+    rect metal2 [expr {[lindex $xs 0] - 0.2}] [expr {$middle - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$middle + 0.2}]
+}
+
+# gate line west past the first tap and down to dg
+set first [lindex $loads 0 1]
+set pad [dict get $first pad]
+set dg_x 0.4
+rect metal1 [expr {$dg_x - 0.115}] [lindex $pad 0] [lindex [dict get $first fingers] 0] [lindex $pad 1]
+stub C dg $dg_x [lindex $pad 0]
+
+# CH3, the LOAD2_N pair inside the LOAD1_N pair, mirrored with la and lb, o1 and dg exchanged.
+# On their shared tracks lb ends before o1 starts and la before OUT.
 set cursor [row_tap n C VDD $cursor $bottom $load_top]
+set load_gates [channel L [expr {$bottom + 2.0 + 0.935}] {LOAD1_N LOAD2_N}]
+foreach {name nets gate} {
+    xch3b1 {lb dg} LOAD1_N
+    xch3b2 {lb o1} LOAD2_N
+    xch3a2 {dg la} LOAD2_N
+    xch3a1 {o1 la} LOAD1_N
+} {
+    set unit [chopper $name pfet_01v8_lvt 2 0.35 $nets $gate [expr {$cursor + 0.645}] [expr {$bottom + 2.0}] C L]
+    set cursor [expr {[dict get $unit right] + 0.06}]
+}
+set cursor [row_tap n C VDD $cursor $bottom $load_top]
+
 set xout [mos xout pfet_01v8_lvt 14 1 8 $cursor [expr {$bottom - 0.31}]]
 drops C $xout {VDD OUT VDD OUT VDD OUT VDD OUT VDD}
 set pad [dict get $xout pad]
 gate_line [list $xout]
 to_trunk o1 [lindex [dict get $xout fingers] end] [expr {([lindex $pad 0] + [lindex $pad 1]) / 2.0}]
 set cursor [row_tap n C VDD [dict get $xout right] $bottom $load_top]
-rect nwell 0.2 [expr {$bottom - 0.4}] [expr {$cursor + 0.3}] [expr {[dict get $xout top] + 0.8}]
+set stage_right [expr {$cursor + 0.3}]
+rect nwell 0.2 [expr {$bottom - 0.4}] $stage_right [expr {[dict get $xout top] + 0.8}]
 finish C
 set y [expr {[lindex $pad 1] + 0.5}]
+
+# Cascode bias replica, east of the second stage near the trunks: xncasc is the diode at one
+# cascode's current density, xntriode the triode device under it. Their strips go down to
+# channel M above channel C, and its VSS to the ring's east side.
+set replica_top [expr {[channel M [expr {$bottom - 0.5}] {VSS ncasc vbn}] + 0.5 + 10.0}]
+set cursor [row_tap p M VSS [expr {$trunk_left - 22.0}] [expr {$replica_top - 10.0}] $replica_top]
+set ncasc [mos xncasc nfet_01v8 10 5 2 $cursor [expr {$replica_top - 10.0 - 0.13}]]
+set ntriode [mos xntriode nfet_01v8 1 5 1 [expr {[dict get $ncasc right] + 0.4}] [expr {$replica_top - 1.0 - 0.13}]]
+row_tap p M VSS [dict get $ntriode right] [expr {$replica_top - 10.0}] $replica_top
+drops M $ncasc {ncasc vbn ncasc}
+jog $ncasc 0 right
+drops M $ntriode {ncasc VSS}
+gate_line [list $ncasc $ntriode]
+finish M {ncasc} east
 
 # Input pair: 40 single fingers in ABBA order with a dummy at each end (A is xinp on fa, B xinn
 # on fb), in their own n-well on tail. Beside it the PMOS bias family of 10/1 units in a VDD
@@ -458,18 +589,77 @@ gate_line [units_of $bias]
 rect nwell $bias_left [expr {$row_d - 0.4}] [expr {$cursor + 0.3}] [expr {$bias_top + 0.8}]
 finish D
 
-# input gates up to their buses
-set y [channel E [expr {$pair_top + 1.0}] {INP INN}]
+# Input gates up to gp and gn. INP and INN come in at the west end, where the macro lands on
+# them, and run at equal length to CH1. A VSS track over gn screens both gates from the phase
+# lines above, since the gates float in CH1's break and keep whatever charge a phase puts on one
+# of them.
+set y [channel E [expr {$pair_top + 1.0}] {INP INN gp gn VSS}]
 foreach item $pair {
     lassign $item kind unit
     set padtop [lindex [dict get $unit pad] 1]
     set fx [lindex [dict get $unit fingers] 0]
     switch $kind {
-        A {stub E INP $fx $padtop}
-        B {stub E INN $fx $padtop}
+        A {stub E gp $fx $padtop}
+        B {stub E gn $fx $padtop}
     }
 }
+
+# CH1 above the pair's axis, the PHASE1 pair inside the PHASE2 pair, mirrored with P and N
+# exchanged. Each switch sits between two of the pair's gate stubs, so the row overlaps channel
+# E. The gates go up to channel K, whose lower tracks carry the other phases east of their risers.
+set first_a [lindex [dict get [lindex $pair 1 1] fingers] 0]
+set first_b [lindex [dict get [lindex $pair 2 1] fingers] 0]
+set axis [expr {([lindex [dict get [lindex $pair 0 1] fingers] 0] + [lindex [dict get [lindex $pair end 1] fingers] 0]) / 2.0}]
+set pitch [expr {[dict get [lindex $pair 1 1] right] - [dict get [lindex $pair 1 1] left] + 0.06}]
+set phase_top [expr {[dict get $channels E gp] + 1.1}]
+set y [channel K [expr {$phase_top + 0.935 - 4 * $bus_pitch}] {LOAD2_N LOAD1_N FOLD2 FOLD1 PHASE2 PHASE1}]
+foreach {name nets gate offset} {
+    xch1p2 {gn INP} PHASE2 -2
+    xch1p1 {INP gp} PHASE1 -1
+    xch1n1 {gn INN} PHASE1 1
+    xch1n2 {INN gp} PHASE2 2
+} {
+    chopper $name nfet_01v8 1 0.15 $nets $gate [expr {$axis + $offset * $pitch}] $phase_top E K
+}
+foreach net {INP INN} {
+    lappend busx(E,$net) $first_a [expr {$axis + 2 * $pitch - 0.22}]
+}
+
+# Run the screen 8 um past the gate tracks' east ends, since Magic extracts side coupling that far.
+set gates_end [tcl::mathfunc::max {*}$busx(E,gp) {*}$busx(E,gn)]
+lappend busx(E,VSS) [expr {$gates_end + 8.0}]
 finish E
+
+# The other phases rise east of the second stage's n-well, clear of its gate (o1) and of the VDD
+# strap's drops that the macro places at x = 124.04 and 148.53. A VDD riser on each side gives
+# the outer phases the same neighbours as the inner ones, so that each pair sees o1, fa and fb
+# alike.
+set x [expr {$stage_right + 0.9}]
+set screens [list $x]
+foreach {net lower} {FOLD1 J FOLD2 J LOAD1_N L LOAD2_N L} {
+    set x [expr {$x + $bus_pitch}]
+    riser $net $x $lower K
+}
+lappend screens [expr {$x + $bus_pitch}]
+
+# Start the screens at channel C, since the eastern one would otherwise reach the Miller
+# capacitor's bottom plate (OUT).
+set screen_bottom [expr {[dict get $channels C VDD] - 0.25}]
+set screen_top [expr {[dict get $channels K FOLD1] + 0.25}]
+foreach x $screens {
+    rect metal3 [expr {$x - 0.15}] $screen_bottom [expr {$x + 0.15}] $screen_top
+    via2 $x [dict get $channels C VDD]
+    via2 $x [dict get $channels D VDD]
+}
+finish J
+finish L
+
+# phases east to the edge
+foreach net {PHASE1 PHASE2 FOLD1 FOLD2 LOAD1_N LOAD2_N} {
+    set bus_y [dict get $channels K $net]
+    set x1 [expr {[lindex [lsort -real $busx(K,$net)] 0] - 0.2}]
+    rect metal2 $x1 [expr {$bus_y - 0.2}] $edge [expr {$bus_y + 0.2}]
+}
 
 # trunks
 foreach net $trunk_nets {
@@ -479,9 +669,8 @@ foreach net $trunk_nets {
 }
 
 # p-tap ring on VSS
-set ring_right [expr {$trunkx(VDD) + 2.0}]
 set ring_bottom -2.0
-set ring_top [expr {$y + 1.5}]
+set ring_top [expr {$y + 0.5}]
 tap p [expr {$ring_left - 0.285}] $ring_bottom [expr {$ring_top + 0.57}]
 tap p [expr {$ring_right - 0.285}] $ring_bottom [expr {$ring_top + 0.57}]
 htap [expr {$ring_left - 0.285}] [expr {$ring_right + 0.285}] $ring_bottom
@@ -492,10 +681,23 @@ label_at VSS metal1 $ring_left [expr {$ring_bottom + 5.0}]
 foreach net {OUT IBP IBN VDD fa fb o1 dg vbn} {
     label_at $net metal3 $trunkx($net) [lindex [lsort -real $trunky($net)] end]
 }
-foreach net {INP INN} {
-    label_at $net metal2 [expr {[lindex $busx(E,$net) 0] + 0.3}] [dict get $channels E $net]
-}
+label_at INP metal2 [expr {$first_a + 0.1}] [dict get $channels E INP]
+label_at INN metal2 [expr {$first_b + 0.1}] [dict get $channels E INN]
 label_at EN metal2 [expr {[lindex $busx(G,EN) 0] + 0.3}] [dict get $channels G EN]
+foreach net {PHASE1 PHASE2 FOLD1 FOLD2 LOAD1_N LOAD2_N} {
+    set bus_y [dict get $channels K $net]
+    box [on_grid [expr {$edge - 0.4}]]um [on_grid [expr {$bus_y - 0.2}]]um [on_grid $edge]um [on_grid [expr {$bus_y + 0.2}]]um
+    label $net e metal2
+}
 label_at tail metal2 [expr {[lindex $busx(D,tail) 0] + 0.3}] [dict get $channels D tail]
-label_at ncasc metal2 [expr {[lindex $busx(B,ncasc) 0] + 0.3}] [dict get $channels B ncasc]
+label_at ncasc metal2 [expr {[lindex $busx(M,ncasc) 0] + 0.3}] [dict get $channels M ncasc]
 label_at cz metal4 $res_cx $strap_y
+foreach net {gp gn} {
+    label_at $net metal2 [expr {$axis + 0.3}] [dict get $channels E $net]
+}
+foreach net {ca cb} {
+    label_at $net metal2 $centre [dict get $channels H $net]
+}
+foreach net {la lb} {
+    label_at $net metal2 [expr {[lindex $busx(C,$net) 0] + 0.3}] [dict get $channels C $net]
+}

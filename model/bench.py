@@ -76,7 +76,7 @@ def amplifier_devices(netlist_path):
         devices.append(model.Device(words[0].lower(), words[1], words[2], words[3], kind.lower(),
                                     float(sizes["w"]), float(sizes["l"])))
     if not any(device.role == "input pair" for device in devices):
-        raise BadRun("The netlist's jarlin_amp has no input pair on INP and INN.")
+        raise BadRun("The netlist's jarlin_amp has no input pair on the chopper's gate nets gp and gn.")
     return devices
 
 

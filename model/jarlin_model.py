@@ -400,7 +400,8 @@ class Device:
 
 # Each role by its gate and the nets of its channel, as jarlin_amp connects them
 ROLES = (
-    ({"INP", "INN"}, None, "input pair"),
+    ({"gp", "gn"}, None, "input pair"),
+    ({"PHASE1", "PHASE2", "FOLD1", "FOLD2", "LOAD1_N", "LOAD2_N"}, None, "chopper switches"),
     ({"IBN"}, {"tail"}, "tail"),
     ({"IBN"}, {"IBN"}, "PMOS bias diode"),
     ({"IBN"}, {"vbn"}, "cascode bias copy"),

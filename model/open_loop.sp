@@ -3,13 +3,18 @@
 * above a few hertz, so the first stage sees no signal and the current injected at OUT meets
 * only the second stage, its Miller capacitor, the network and the load.
 xref vdd 0 en ibp ibn jarlin_ref
-xamp vdd 0 en p inn out ibp ibn jarlin_amp
+xclk vdd 0 en chop clk phase1 phase2 fold1 fold2 load1_n load2_n jarlin_clk
+xamp vdd 0 en p inn out ibp ibn phase1 phase2 fold1 fold2 load1_n load2_n jarlin_amp
 xrnet vinp vinn vref p n out 0 jarlin_rnet
 lfeedback n inn 1g
 cground inn 0 1
 
 vsupply vdd 0 {vdd}
 ren vdd en 1k
+
+* choppers held in phase 1
+rchop chop 0 1k
+rclk clk 0 1k
 vref vref 0 {vref}
 vinp vinp 0 42.5m
 vinn vinn 0 42.5m

@@ -44,7 +44,12 @@ CMRR_LIMIT_DB = 60.0
 
 MAX_PNG_BYTES = 150_000
 
-PLOTS = ("gain", "noise", "loop", "startup", "hd3", "rejection", "enable")
+PLOTS = ("gain", "noise", "loop", "startup", "hd3", "rejection", "enable", "chop")
+
+# The chopper plot reads one mismatch sample of the chop_mismatch bench run with CHOP low and high
+# (make plot-chop), over its last few chopper periods
+CHOP_FOLDERS = {"CHOP low": "tt_chop_0.0_sample_1", "CHOP high": "tt_chop_1.0_sample_1"}
+CHOP_SHOWN_S = 4e-6
 
 
 # Run folders
@@ -424,6 +429,34 @@ def plot_enable(plt, roots, out):
     plt.close(figure)
 
 
+def plot_chop(plt, roots, out):
+    found = bench_roots(roots, "chop_mismatch")
+    curves = {}
+    for name, folder_name in CHOP_FOLDERS.items():
+        holding = [root for root in found if (root / "spec" / "chop_mismatch" / folder_name).is_dir()]
+        if not holding:
+            raise BadRun(f"No run folder {folder_name} of the chop_mismatch bench, which make plot-chop writes.")
+        folder = one_root(holding, "chop_mismatch", folder_name) / "spec" / "chop_mismatch" / folder_name
+        time, input_uv, out_v, vref = vectors(folder, "chop.txt", "time", "input_uv", "out", "vref")
+        rising(folder, "chop.txt", "time", time)
+        shown = time >= time[-1] - CHOP_SHOWN_S
+        curves[name] = ((time[shown] - time[-1]) * 1e6, input_uv[shown], (out_v[shown] - vref[shown]) * 1e3)
+
+    figure, (inputs, output) = plt.subplots(2, 1, figsize=(7.2, 5.0), sharex=True, layout="constrained")
+    for (name, (time_us, input_uv, out_mv)), colour in zip(curves.items(), ("grey", "black")):
+        inputs.plot(time_us, input_uv, color=colour, label=name)
+        output.plot(time_us, out_mv, color=colour, label=name)
+    inputs.set_ylabel("P - N (uV)")
+    output.set_ylabel("OUT - VREF (mV)")
+    output.set_xlabel("Time from the end of the run (us)")
+    inputs.set_title("One mismatch sample at tt, zero shunt voltage, CLK at 2 MHz")
+    for panel in (inputs, output):
+        panel.grid(True, alpha=0.3)
+        panel.legend(fontsize=8)
+    save(figure, out / "chop.png", "chop.txt of the chop_mismatch bench, sample 1 at tt, with CHOP low and high")
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("roots", nargs="*", type=Path, default=[DEFAULT_ROOT],
@@ -459,6 +492,8 @@ def main(argv=None):
             plot_rejection(plt, roots, out)
         if "enable" in arguments.only:
             plot_enable(plt, roots, out)
+        if "chop" in arguments.only:
+            plot_chop(plt, roots, out)
     except BadRun as reason:
         print(f"plot_datasheet.py: {reason}", file=sys.stderr)
         return 1

@@ -1,5 +1,5 @@
 * Jarlin two-stage amplifier: PMOS-input folded cascode and Miller-compensated PMOS second stage
-.subckt jarlin_amp VDD VSS EN INP INN OUT IBP IBN
+.subckt jarlin_amp VDD VSS EN INP INN OUT IBP IBN PHASE1 PHASE2 FOLD1 FOLD2 LOAD1_N LOAD2_N
 
 * Enable buffer
 * The reference's buffer again, since each block takes the pin once: a Schmitt trigger, so an EN
@@ -41,7 +41,7 @@ xpbias IBN IBN VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2 ad=2.9 as=5.8 pd=20
 * 10 uA copy of the PMOS bias line
 xpcasc vbn IBN VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * replica of one folding cascode at its current density, so VGS cancels and the folding nodes sit at v(ncasc)
-xncasc vbn vbn ncasc VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xncasc vbn vbn ncasc VSS sky130_fd_pr__nfet_01v8 W=20 L=5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * deliberately in triode: W/L of 1/5 drops about 0.5 V at 10 uA, which sets the folding nodes near 0.5 V
 * at tt (0.36 V at ss_cold, 0.68 V at ff_hot as the reference current moves). The threshold cancels
 * because its gate rides one cascode VGS above its drain.
@@ -53,8 +53,16 @@ xtail tail IBN VDD VDD sky130_fd_pr__pfet_01v8 W=240 L=1 nf=24 ad=34.8 as=37.7 p
 
 * input pair, n-well on the common source
 * 600 um2 a side for flicker and 0.24 mV offset sigma; W/L of 267 puts 60 uA in moderate inversion for gm near 0.9 mS
-xinp fa INP tail tail sky130_fd_pr__pfet_01v8 W=400 L=1.5 nf=20 ad=58 as=63.8 pd=405.8 ps=446.4
-xinn fb INN tail tail sky130_fd_pr__pfet_01v8 W=400 L=1.5 nf=20 ad=58 as=63.8 pd=405.8 ps=446.4
+xinp fa gp tail tail sky130_fd_pr__pfet_01v8 W=400 L=1.5 nf=20 ad=58 as=63.8 pd=405.8 ps=446.4
+xinn fb gn tail tail sky130_fd_pr__pfet_01v8 W=400 L=1.5 nf=20 ad=58 as=63.8 pd=405.8 ps=446.4
+
+* CH1, input chopper on non-overlapping phases, so that P and N are never shorted
+* The inputs sit near 0.1 V under a 1.8 V gate, so minimum NMOS switches give about 300 Ohm against
+* the network's 2.4 kOhm, with 2 fC of channel charge, most of it cancelled by the matched partner.
+xch1p1 INP PHASE1 gp VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xch1n1 INN PHASE1 gn VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xch1p2 INP PHASE2 gn VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xch1n2 INN PHASE2 gp VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * folding sinks
 * 80 uA each, 3,000 um2 and L of 15 um for flicker, VDsat about 0.2 V under 0.36 V to 0.68 V of VDS
@@ -62,14 +70,40 @@ xsinka fa IBP VSS VSS sky130_fd_pr__nfet_01v8 W=200 L=15 nf=8 ad=29 as=36.25 pd=
 xsinkb fb IBP VSS VSS sky130_fd_pr__nfet_01v8 W=200 L=15 nf=8 ad=29 as=36.25 pd=202.3 ps=252.9
 
 * folding cascodes
-* 20 uA each in weak inversion, VDsat below 0.1 V
-xcasca o1 vbn fa VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xcascb dg vbn fb VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* 20 uA each in weak inversion, VDsat below 0.1 V. They stay unchopped, and a mV between their
+* thresholds moves the folding nodes apart by the positions, 5 uV at the input through the nodes'
+* conductance. 200 um2 each holds that near 2 uV sigma, and their 1.1 pF at the folding nodes
+* leaves the pole near 70 MHz.
+xcasca o1 vbn ca VSS sky130_fd_pr__nfet_01v8 W=40 L=5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xcascb dg vbn cb VSS sky130_fd_pr__nfet_01v8 W=40 L=5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+
+* CH2, folding-node chopper on overlapping phases, so that it makes before it breaks
+* Each switch carries a cascode's 20 uA. W of 2 um drops 9 mV to 18 mV of the sinks' headroom and
+* keeps the channel charge near 3 fC.
+xch2a1 fa FOLD1 ca VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xch2b1 fb FOLD1 cb VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xch2a2 fa FOLD2 cb VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xch2b2 fb FOLD2 ca VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * load mirror
-* simple lvt mirror, 400 um2 each for flicker and L of 5 um for output resistance
-xloada o1 dg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-xloadb dg dg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* simple lvt mirror, 400 um2 each for flicker, each side two devices of L = 2.5 um in series for
+* about the output resistance of L = 5 um. The stack's threshold puts o1 7 mV, 17 mV and 8 mV from
+* the diode node dg at tt, ss_cold and ff_hot, against 9 mV, 24 mV and 10 mV with one device of
+* L = 5 um, and that offset follows the positions, so chopping leaves it.
+xloada0 la_mid dg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=2.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xloada1 la dg la_mid VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=2.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xloadb0 lb_mid dg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=2.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xloadb1 lb dg lb_mid VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=2.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+
+* CH3, load chopper on its own phase pair with a one-gate break, low when on
+* The drains sit 0.6 V to 0.75 V below VDD, where only a PMOS with the lvt threshold conducts. The
+* gates stay on dg, on the cascode side, so the switch's drop costs the load headroom and not the
+* mirror's ratio or its pole: 2 um at the lvt minimum L drops 0.09 V at tt and 0.16 V at ss_cold,
+* where the load keeps 0.7 V of VSD.
+xch3a1 la LOAD1_N o1 VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xch3b1 lb LOAD1_N dg VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xch3a2 la LOAD2_N dg VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xch3b2 lb LOAD2_N o1 VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * second stage, sized by the moderate-inversion Bessel analysis
 * (Filanovsky, Oliveira and Tchamov, "Using Modified Bessel Functions For Analysis of Nonlinear

@@ -257,6 +257,19 @@ def test_transfer_worst_step(tmp_path, monkeypatch, capsys, errors_mv, worst):
     assert figures["steps"] == 5
 
 
+def test_transfer_averages_whole_chopper_periods(tmp_path, monkeypatch, capsys):
+    write_alive(tmp_path)
+    write_staircase(tmp_path, (1.0, -2.0, 0.5, 2.0, 3.0))
+    columns = np.genfromtxt(tmp_path / "transfer.txt", names=True)
+    # a 1 us ripple of 10 mV peak that is at its peak at every step's last sample
+    ripple = 10e-3 * np.cos(2 * np.pi * columns["time"] / 1e-6)
+    write_table(tmp_path / "transfer.txt", ("time", columns["time"]), ("out", columns["out"] + ripple),
+                ("vref", columns["vref"]), ("vd", columns["vd"]))
+    code, figures, _ = run("transfer", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["error_mv"] == pytest.approx(3.0, abs=0.1)
+
+
 def test_transfer_ignores_short_steps():
     time = np.arange(200) * 0.5e-6
     vd = np.where(time < 49.9e-6, 0.0, 0.01)
@@ -410,15 +423,15 @@ def test_noise_at_10k(tmp_path, monkeypatch, capsys):
 
 # HD3
 
-def write_tone(folder, fundamental=0.4, hd3_dbc=None, phase=0.0, length_s=240e-6, step=10e-9):
+def write_tone(folder, fundamental=0.4, hd3_dbc=None, phase=0.0, length_s=120e-6, step=10e-9):
     """A 50 kHz tone about 0.9 V with HD2, an optional third harmonic, and a distorted start."""
     time = np.arange(round(length_s / step) + 1) * step
     angle = 2 * np.pi * 50e3 * time
     out = 0.9 + fundamental * np.sin(angle) + 1e-3 * np.sin(2 * angle + 1)
     if hd3_dbc is not None:
         out += fundamental * 10 ** (hd3_dbc / 20) * np.sin(3 * angle + phase)
-    # the first 80 us are not in the last 8 periods, and must not count
-    out += np.where(time < 80e-6, 0.05 * np.sin(3 * angle), 0.0)
+    # the first 40 us are not in the last 4 periods, and must not count
+    out += np.where(time < 40e-6, 0.05 * np.sin(3 * angle), 0.0)
     write_table(folder / "hd3.txt", ("time", time), ("out", out))
 
 
@@ -473,7 +486,7 @@ def test_hd3_weak_tone_prints_no_hd3(tmp_path, monkeypatch, capsys):
 
 def test_hd3_short_record_fails(tmp_path, monkeypatch, capsys):
     write_alive(tmp_path)
-    write_tone(tmp_path, length_s=150e-6)
+    write_tone(tmp_path, length_s=75e-6)
     assert_fails("hd3", tmp_path, monkeypatch, capsys)
 
 
@@ -493,7 +506,7 @@ def test_hd3_floor_of_the_bench_settings(tmp_path):
     ngspice(tmp_path / "hd3_floor.sp", tmp_path)
 
     time, out = measure.read_vectors(tmp_path, "hd3.txt", "time", "out")
-    fundamental, *harmonics = measure.harmonic_amplitudes(time, out, 50e3, 8, range(1, measure.THD_HARMONICS + 1))
+    fundamental, *harmonics = measure.harmonic_amplitudes(time, out, 50e3, measure.HD3_PERIODS, range(1, measure.THD_HARMONICS + 1))
     assert fundamental == pytest.approx(0.4, rel=0.01)
     assert max(20 * math.log10(amplitude / fundamental) for amplitude in harmonics) <= -120
 
@@ -625,6 +638,36 @@ def test_supply_short_run_fails(tmp_path, monkeypatch, capsys):
     time = np.linspace(0, 5e-6, 50)
     write_table(tmp_path / "supply.txt", ("time", time), ("idd_ua", np.full(50, 400.0)))
     assert_fails("supply", tmp_path, monkeypatch, capsys)
+
+
+# Chopper
+
+def write_chop(folder, residual_uv=4.0, offset_mv=0.1, ripple_mv=12.0, length_us=24.0):
+    """A chopped run: P - N and OUT as square waves of 1 us about their means, sampled unevenly."""
+    write_alive(folder)
+    coarse = np.arange(round((length_us - 3.0) * 100)) * 10e-9
+    time = np.concatenate((coarse, (length_us - 3.0) * 1e-6 + np.arange(3001) * 1e-9))
+    # edges 2.5 ns after each half period, between samples, so that rising and falling edges cancel
+    square = np.sign(np.sin(2 * np.pi * (time - 2.5e-9) / 1e-6))
+    vref = np.full(len(time), 0.9)
+    out = vref + 20 * offset_mv * 1e-3 + ripple_mv * 1e-3 / 2 * square
+    write_table(folder / "chop.txt", ("time", time), ("input_uv", residual_uv + 300.0 * square), ("out", out),
+                ("vref", vref), ("idd_ua", np.full(len(time), 401.0)))
+
+
+def test_chop_known_answer(tmp_path, monkeypatch, capsys):
+    write_chop(tmp_path)
+    code, figures, _ = run("chop", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["residual_uv"] == pytest.approx(4.0, abs=0.05)
+    assert figures["offset_mv"] == pytest.approx(0.1, abs=1e-3)
+    assert figures["ripple_mv"] == pytest.approx(12.0, abs=1e-6)
+    assert figures["idd_ua"] == pytest.approx(401.0)
+
+
+def test_chop_short_run_fails(tmp_path, monkeypatch, capsys):
+    write_chop(tmp_path, length_us=15.0)
+    assert_fails("chop", tmp_path, monkeypatch, capsys)
 
 
 # Enable

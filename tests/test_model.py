@@ -126,7 +126,7 @@ def test_frequency_outside_a_sweep_fails():
 
 
 def test_noise_shares_add_up_and_refer_to_the_input():
-    device = model.Device("x1", "fa", "INP", "tail", "sky130_fd_pr__pfet_01v8", 20, 1.5)
+    device = model.Device("x1", "fa", "gp", "tail", "sky130_fd_pr__pfet_01v8", 20, 1.5)
     noise = {
         "inoise_spectrum": 5e-9,
         "onoise_spectrum": 1e-7,

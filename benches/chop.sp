@@ -1,0 +1,28 @@
+* Jarlin chopper bench: P - N and OUT at zero shunt voltage with CHOP high and CLK at 2 MHz
+.include ../spice/jarlin.spice
+.include harness.inc
+.param chop=1
+
+vsupply vdd 0 {vdd}
+vcm cm 0 42.5m
+vdiff vd 0 0
+
+* A 1 ns step: P - N over whole periods moved by 0.2 uV at 2 ns and by 0.03 uV at 0.5 ns.
+.control
+tran 1n 24u
+meas tran iref_ua find v(iref_probe) at=23.5u
+meas tran out_end find v(out) at=23.5u
+meas tran vref_end find v(vref_src) at=23.5u
+let out_error_mv = 1000*(out_end - vref_end)
+echo "iref_ua out_error_mv" > alive.txt
+echo "$&iref_ua $&out_error_mv" >> alive.txt
+
+set wr_singlescale
+set wr_vecnames
+let input_uv = 1e6*(v(xdut.p) - v(xdut.n))
+let out = v(out)
+let vref = v(vref_src)
+let idd_ua = -1e6*i(vsupply)
+wrdata chop.txt input_uv out vref idd_ua
+.endc
+.end

@@ -2,7 +2,7 @@
 
 Jarlin is a low-side battery-current sense amplifier for a SKY130 power-management chip. It amplifies the voltage across a ground-side shunt by a fixed 20 V/V and centres the output on a 0.9 V reference from the bench, so the fuel-gauge ADC sees 0.5 V to 1.3 V for a shunt voltage of -20 mV to +20 mV. It runs from 1.71 V to 1.98 V and from -40 C to 85 C, and is designed at transistor level in hand-written SPICE for ngspice.
 
-The circuit is a four-resistor difference amplifier around a two-stage operational amplifier. The first stage is a PMOS-input folded cascode, because both inputs sit between 20 mV and 65 mV. The second stage is a PMOS common-source stage with an NMOS current sink, Miller-compensated with a MIM capacitor and a nulling resistor. Its bias point and drain headroom come from the moderate-inversion distortion analysis with modified Bessel functions. A self-biased beta-multiplier reference with start-up feeds every bias current. An enable pin, EN, switches the whole circuit off to leakage: each block takes it into a Schmitt trigger of its own, whose buffered pair clamps every bias line to its rail and re-arms the start-up, so the reference starts again on every rising edge. The three blocks are drawn and placed into one macro, jarlin, with one GDS and one LEF abstract and every pin on its top edge.
+The circuit is a four-resistor difference amplifier around a two-stage operational amplifier. The first stage is a PMOS-input folded cascode, because both inputs sit between 20 mV and 65 mV. The second stage is a PMOS common-source stage with an NMOS current sink, Miller-compensated with a MIM capacitor and a nulling resistor. Its bias point and drain headroom come from the moderate-inversion distortion analysis with modified Bessel functions. A self-biased beta-multiplier reference with start-up feeds every bias current. An enable pin, EN, switches the whole circuit off to leakage: each block takes it into a Schmitt trigger of its own, whose buffered pair clamps every bias line to its rail and re-arms the start-up, so the reference starts again on every rising edge. With CHOP high the input stage is chopped: CH1 swaps the inputs at the pair's gates, CH2 the folding nodes and CH3 the load mirror's devices, on phases that the clock block jarlin_clk divides from CLK, so the amplifier's own offset and flicker noise move to the chopping frequency of CLK/2. With CHOP low the choppers stand still in phase 1 and the amplifier is the unchopped one with its switches in the path. The ripple reduction loop that will clean the chopped offset's square wave off OUT is not built yet. The four blocks are drawn and placed into one macro, jarlin, with one GDS and one LEF abstract and every pin on its top edge.
 
 ```
                jarlin_rnet                          jarlin_amp
@@ -10,12 +10,14 @@ The circuit is a four-resistor difference amplifier around a two-stage operation
 VINN -----| R1a --+------------> N   |--------->| INN              |
           |       +-- R2a --<-- OUT  |<---+-----| OUT              |
 VINP -----| R1b --+------------> P   |----|---->| INP           EN |<----+
-VREF -----| R2b --+                  |    |     |    IBP    IBN    |     |
-          +--------------------------+    |     +-----^------^-----+     |
-                                          |           |      |           |
-                                          |     +-----+------+-----+     |
-                                          |     |    jarlin_ref EN |<----+----- EN
-                                          |     +------------------+
+VREF -----| R2b --+                  |    |     | IBP IBN   phases |     |
+          +--------------------------+    |     +--^---^-------^---+     |
+                                          |        |   |       |         |
+                                          |   +----+---+---+ +-+-------+ |
+                                          |   | jarlin_ref | |jarlin_clk|<+----- EN
+                                          |   |         EN | |EN   CHOP|<------ CHOP
+                                          |   +------------+ |      CLK|<------ CLK
+                                          |                  +---------+
                                           +----> OUT: ADC, 10 kOhm || 10 pF to VSS
 ```
 
@@ -26,6 +28,8 @@ OUT = VREF + 20 (VINP - VINN) in the linear range.
 | VDD | 1.71 V to 1.98 V | supply |
 | VSS | 0 V | ground and substrate |
 | EN | 0 V or VDD, 100 ns edges or slower | high amplifies, low disables |
+| CHOP | 0 V or VDD | high chops the input stage from CLK, low holds the choppers still in phase 1 |
+| CLK | 1 MHz to 4 MHz, 0 V to VDD, 10 ns edges or slower, 30% to 70% duty | chopper clock, divided by two, so the chopper runs at half of CLK. It may keep running while EN is low |
 | VINP, VINN | 20 mV to 65 mV each | shunt inputs, VINP - VINN from -20 mV to +20 mV |
 | VREF | 0.9 V | output reference, sourcing the network's current of about 16 uA in both modes |
 | OUT | 0.5 V to 1.3 V | into the ADC, 10 kOhm in parallel with 10 pF |
@@ -125,9 +129,9 @@ Other targets are `make layout` (draws the three blocks and then the macro in ba
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a block: jarlin_ref, jarlin_amp, jarlin_rnet (generated by scripts/make_rnet.py from layout/jarlin_rnet.table) and the top level jarlin |
+| spice/ | one subcircuit a block: jarlin_ref, jarlin_amp, jarlin_clk, jarlin_rnet (generated by scripts/make_rnet.py from layout/jarlin_rnet.table) and the top level jarlin |
 | layout/ | one Magic script a drawn block, jarlin.tcl for the macro that places them, geometry.tcl with the drawing procedures that the amplifier's and the macro's scripts share, the batch driver build.tcl, and jarlin_rnet.table, the network's array order, which its netlist and its layout both read |
-| benches/ | ngspice decks, one a bench except idle.sp, which serves both the offset and the supply bench, and startup.sp and enable.sp, which serve their benches and the mismatch forms, the rejection benches psrr.sp and cmrr.sp, toggle.sp for EN's mode changes, rig.inc, the copy of the IP with its probes that the startup, enable and toggle decks place, and measure.py, which turns each run's data into its figures |
+| benches/ | ngspice decks, one a bench except idle.sp, which serves both the offset and the supply bench, and startup.sp, enable.sp and chop.sp, which serve their benches and the mismatch forms, the rejection benches psrr.sp and cmrr.sp, toggle.sp for EN's mode changes, clk.sp for the clock block alone, harness.inc, the whole circuit with its sources and load, which holds CHOP and CLK low unless a row sets chop = 1, rig.inc, the copy of the IP with its probes that the startup, enable and toggle decks place, and measure.py, which turns each run's data into its figures |
 | signoff/ | the sign-off configuration of the whole circuit, one of each drawn block and one of the macro, the locked limits and the pending list |
 | macro/ | the configuration that runs the whole circuit's rows on the macro, outside CI |
 | crossings/ | the crossing corners and the configurations that run the benches there |
