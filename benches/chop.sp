@@ -3,16 +3,22 @@
 .include harness.inc
 .param chop=1
 
+* 4 us to settle, then whole chopper periods of 1 us. The offset rows ask for 10 periods.
+.param periods=20
+.csparam periods={periods}
+
 vsupply vdd 0 {vdd}
 vcm cm 0 42.5m
 vdiff vd 0 0
 
 * A 1 ns step: P - N over whole periods moved by 0.2 uV at 2 ns and by 0.03 uV at 0.5 ns.
 .control
-tran 1n 24u
-meas tran iref_ua find v(iref_probe) at=23.5u
-meas tran out_end find v(out) at=23.5u
-meas tran vref_end find v(vref_src) at=23.5u
+let tstop = 4u + periods*1u
+let tmeas = tstop - 0.5u
+tran 1n $&tstop
+meas tran iref_ua find v(iref_probe) at=$&tmeas
+meas tran out_end find v(out) at=$&tmeas
+meas tran vref_end find v(vref_src) at=$&tmeas
 let out_error_mv = 1000*(out_end - vref_end)
 echo "iref_ua out_error_mv" > alive.txt
 echo "$&iref_ua $&out_error_mv" >> alive.txt

@@ -46,9 +46,11 @@ THD_HARMONICS = 9
 
 SUPPLY_WINDOW_S = 10e-6
 
-# Chopper: CLK at 2 MHz in every bench, so the chopper's period is 1 us
+# Chopper: CLK at 2 MHz in every bench, so the chopper's period is 1 us. The chop deck settles
+# for 4 us and then runs whole periods, 20 for the residual and 10 for the offset samples.
 CHOPPER_PERIOD_S = 1e-6
-CHOP_PERIODS = 20
+CHOP_SETTLE_S = 4e-6
+CHOP_MIN_PERIODS = 10
 RIPPLE_PERIODS = 10
 # The transfer reads OUT over the last whole chopper periods of each step, which with CHOP low is
 # the settled level
@@ -407,8 +409,8 @@ def supply(folder):
 
 
 def chop(folder):
-    """P - N and OUT against VREF over the last whole chopper periods with CHOP high, the ripple on
-    OUT and the supply current.
+    """P - N and OUT against VREF over the whole chopper periods after the settling time with CHOP
+    high, the ripple on OUT over the last periods and the supply current.
 
     Every sample is checked with the mismatch bench's alive window, since OUT carries a square
     wave of 21 times the amplifier's own offset.
@@ -417,12 +419,14 @@ def chop(folder):
     time, input_uv, out, vref, idd_ua = read_vectors(folder, "chop.txt", "time", "input_uv", "out", "vref", "idd_ua")
     require_increasing("chop.txt", "time", time)
     stop = time[-1]
-    start = stop - CHOP_PERIODS * CHOPPER_PERIOD_S
-    if start < time[0]:
-        raise BadRun(f"chop.txt spans less than {CHOP_PERIODS} chopper periods.")
+    periods = int(np.floor((stop - time[0] - CHOP_SETTLE_S) / CHOPPER_PERIOD_S + 1e-6))
+    if periods < CHOP_MIN_PERIODS:
+        raise BadRun(f"chop.txt holds {max(periods, 0)} chopper periods after settling, and the figures need {CHOP_MIN_PERIODS}.")
+    start = stop - periods * CHOPPER_PERIOD_S
 
     last = time >= stop - RIPPLE_PERIODS * CHOPPER_PERIOD_S
     return {
+        "periods": periods,
         "residual_uv": window_mean(time, input_uv, start, stop),
         "offset_mv": window_mean(time, out - vref, start, stop) * 1e3 / GAIN,
         "ripple_mv": np.ptp(out[last]) * 1e3,

@@ -14,8 +14,9 @@ the moderate-inversion analysis of Filanovsky, Oliveira and Tchamov, "Using Modi
 Functions For Analysis of Nonlinear Effects In a MOS Transistor Operating in Moderate Inversion"
 (Sections V and VI), which this datasheet calls the Bessel paper. A self-biased beta-multiplier
 reference with start-up feeds every bias current. An enable pin, EN, switches the whole circuit
-off to leakage. Each block buffers it once, and apart from those buffers there is no logic and no
-clock.
+off to leakage. Each block buffers it once. With CHOP high the input stage is chopped from CLK by
+a clock block of a few gates, jarlin_clk (The chopped input stage); apart from that block and the
+enable buffers there is no logic.
 
 ::
 
@@ -24,17 +25,17 @@ clock.
    VINN -----| R1a --+------------> N   |--------->| INN              |
              |       +-- R2a --<-- OUT  |<---+-----| OUT              |
    VINP -----| R1b --+------------> P   |----|---->| INP              |
-   VREF -----| R2b --+                  |    |     |    IBP    IBN    |
-             +--------------------------+    |     +-----^------^-----+
-                                             |           |      |
-                                             |     +-----+------+-----+
-                                             |     |    jarlin_ref    |
-                                             |     +------------------+
+   VREF -----| R2b --+                  |    |     | IBP IBN   phases |
+             +--------------------------+    |     +--^---^-------^---+
+                                             |        |   |       |
+                                             |   +----+---+---+ +-+---------+
+                                             |   | jarlin_ref | | jarlin_clk|<--- EN, CHOP, CLK
+                                             |   +------------+ +-----------+
                                              +----> OUT: ADC, 10 kOhm || 10 pF to VSS
 
-The three blocks are drawn in Magic from the kit's device generators. Every electrical figure
-marked extracted below comes from their extracted netlists, the amplifier and the reference with
-capacitance only and the resistor network with its wire resistance as well, with the top level's
+The four blocks are drawn in Magic from the kit's device generators. Every electrical figure
+marked extracted below comes from their extracted netlists, the amplifier, the clock and the
+reference with capacitance only and the resistor network with its wire resistance as well, with the top level's
 nets between blocks as ideal wires. The macro that places and wires them is drawn too, and The
 drawn macro gives its own figures, on its extraction with resistance.
 
@@ -62,6 +63,18 @@ Pins
      - 0 V or VDD
      - High amplifies, low disables (Disabled state and wake-up). CMOS logic of the same supply,
        with edges of 100 ns or slower.
+   * - CHOP
+     - input
+     - 0 V or VDD
+     - High chops the input stage from CLK. Low holds the choppers still in phase 1, which is the
+       unchopped amplifier with its switches in the path.
+   * - CLK
+     - input
+     - 1 MHz to 4 MHz, 0 V to VDD
+     - Chopper clock. The clock block divides it by two on its rising edges, so the choppers run
+       at half of CLK with 50% duty whatever CLK's duty (the benches run CLK at 50%). Edges of
+       10 ns or slower. It may keep running while EN is low, when its gate is closed. Every bench
+       runs it at 2 MHz.
    * - VINP
      - input
      - 20 mV to 65 mV

@@ -484,6 +484,13 @@ Timing of the chopped deck
    hd3 with CHOP, now          120 us, reltol 1e-5       151 s at tt schematic
    ==========================  ========================  =========================================
 
+   The first CI run of the chopped circuit took 39 minutes, its spec group 30.5. The clock
+   block doubles the time of every whole-circuit deck, since its 90 devices cost as much to
+   evaluate as the rest (one start-up sample alone took 129 s, and 55 s with the clock block
+   replaced by six resistors, for the same points). The chopped hd3 and transfer runs came last
+   in signoff's order, from 22 minutes in, and took up to 459 s each. Their rows now come first
+   in the configuration, and the offset samples run 10 periods (14 us) in place of 20.
+
    Three chopped hd3 and three chopped transfer runs of that length would have cost about 50
    CPU minutes, half the whole configuration's spec group before, and the longest single run
    would have set CI's time. So the hd3 bench went to reltol 1e-5 and 4 periods after 40 us
@@ -536,6 +543,25 @@ The mirror's positional offset held the residual near 12 uV
 
    With the stack of two L = 2.5 um devices and the moved CH2 and CH3, P - N reads 5.3 uV,
    7.1 uV and -8.7 uV at tt, ss_cold and ff_hot on the schematic.
+
+The clock block leaked 1 uA at ff_hot
+   The first CI run of the chopped circuit read the disabled current at ff_hot as 1.31 uA, and
+   the operating point with EN low 1.30 uA, against 0.33 uA before. The clock block's gates sit
+   at the rails when disabled, but pfet_01v8 at L = 0.15 um leaks about 52 nA a micron at
+   ff_hot (4.7 pA at 0.25 um, and nfet_01v8 46 pA at 0.15 um), and its off PMOS came to about
+   1 uA. A longer PMOS did not fit the block's placement, since each inverter pair shares one
+   gate line of one length, so every PMOS of the clock block is now pfet_01v8_hvt of the same
+   size, which leaks about 0.07 nA a micron there. The disabled current at ff_hot is back at
+   0.33 uA and the clock's gap at ff_hot went from 3.9 ns to 4.4 ns.
+
+CH3's resistance cost HD3 at ff_hot
+   The same run read HD3 at ff_hot as -88.65 dBc, against -91.1 dBc before the choppers, and the
+   model, which knows only the second stage's nonlinearity, as -92.6 dBc, so model_hd3_corners
+   missed its 3 dB by 0.96 dB. The bench's shorter window was not the cause: the same netlist
+   reads -88.655 dBc over 4 or 8 periods at reltol 1e-5 or 1e-6. With CH3 replaced by ideal
+   switches HD3 reads -92.0 dBc, with CH1 or CH2 ideal it does not move, so the output-side CH3
+   switch, whose resistance follows o1's swing, is the source. At W = 4, 6 and 8 um it reads
+   -90.7, -91.2 and -91.4 dBc on the schematic, and CH3 is now 6 um wide (-90.8 dBc extracted).
 
 PHASE2 ran beside one input gate
    The first drawn choppers read the residual at 3.5 uV, 6.1 uV and -14.7 uV at tt, ss_cold and

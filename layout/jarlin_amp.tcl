@@ -524,14 +524,15 @@ stub C dg $dg_x [lindex $pad 0]
 # CH3, the LOAD2_N pair inside the LOAD1_N pair, mirrored with la and lb, o1 and dg exchanged.
 # On their shared tracks lb ends before o1 starts and la before OUT.
 set cursor [row_tap n C VDD $cursor $bottom $load_top]
-set load_gates [channel L [expr {$bottom + 2.0 + 0.935}] {LOAD1_N LOAD2_N}]
+set ch3_width 6.0
+set load_gates [channel L [expr {$bottom + $ch3_width + 0.935}] {LOAD1_N LOAD2_N}]
 foreach {name nets gate} {
     xch3b1 {lb dg} LOAD1_N
     xch3b2 {lb o1} LOAD2_N
     xch3a2 {dg la} LOAD2_N
     xch3a1 {o1 la} LOAD1_N
 } {
-    set unit [chopper $name pfet_01v8_lvt 2 0.35 $nets $gate [expr {$cursor + 0.645}] [expr {$bottom + 2.0}] C L]
+    set unit [chopper $name pfet_01v8_lvt $ch3_width 0.35 $nets $gate [expr {$cursor + 0.645}] [expr {$bottom + $ch3_width}] C L]
     set cursor [expr {[dict get $unit right] + 0.06}]
 }
 set cursor [row_tap n C VDD $cursor $bottom $load_top]

@@ -388,7 +388,8 @@ foreach device $devices {
         p_high {set contacts {botc 0}; set llx [expr {$x - 0.18}]; set lly [expr {$bottom - 0.31}]}
     }
     box [on_grid $llx]um [on_grid $lly]um [on_grid $llx]um [on_grid $lly]um
-    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf 1 guard 0 {*}$contacts
+    set flavour [expr {$type eq "pfet_01v8" ? "pfet_01v8_hvt" : $type}]
+    magic::gencell sky130::sky130_fd_pr__$flavour $name w $w l $l nf 1 guard 0 {*}$contacts
     lassign [box values] bllx blly burx bury
     set expected [expr {$type eq "pfet_01v8" ? $w + 0.81 : $w + 0.57}]
     if {abs($bllx * 0.005 - [on_grid $llx]) > 0.003 || abs($blly * 0.005 - [on_grid $lly]) > 0.003 \

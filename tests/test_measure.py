@@ -663,10 +663,19 @@ def test_chop_known_answer(tmp_path, monkeypatch, capsys):
     assert figures["offset_mv"] == pytest.approx(0.1, abs=1e-3)
     assert figures["ripple_mv"] == pytest.approx(12.0, abs=1e-6)
     assert figures["idd_ua"] == pytest.approx(401.0)
+    assert figures["periods"] == 20
+
+
+def test_chop_offset_run_of_ten_periods(tmp_path, monkeypatch, capsys):
+    write_chop(tmp_path, residual_uv=-3.0, length_us=14.0)
+    code, figures, _ = run("chop", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["periods"] == 10
+    assert figures["residual_uv"] == pytest.approx(-3.0, abs=0.05)
 
 
 def test_chop_short_run_fails(tmp_path, monkeypatch, capsys):
-    write_chop(tmp_path, length_us=15.0)
+    write_chop(tmp_path, length_us=13.5)
     assert_fails("chop", tmp_path, monkeypatch, capsys)
 
 
