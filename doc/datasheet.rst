@@ -163,7 +163,7 @@ Electrical characteristics
 --------------------------
 
 The figures come from the ``signoff run signoff/jarlin.toml`` inside one ``.ci/run`` on a clean
-clone of commit 1aa3613, with the layouts built from source. The view says which netlist made
+clone of commit 49f5d4a, with the layouts built from source and CHOP low. The view says which netlist made
 each figure: extracted (the drawn blocks' extraction) or model (the Python model, fitted from
 its own block simulations of the extracted blocks at the same corner). The limits are the
 specification's. Rows that the specification sets at the typical corner alone were run there
@@ -183,120 +183,120 @@ only, and mismatch rows take 50 fixed-seed samples at tt.
    * - Closed-loop gain
      - 1 kHz, ac bench
      - 19.8 V/V to 20.2 V/V
-     - 19.970
-     - 19.973
-     - 19.956
+     - 19.968
+     - 19.979
+     - 19.953
      - extracted
    * - Closed-loop gain with mismatch
      - 1 kHz, mean minus and plus three sigma
      - 19.8 V/V to 20.2 V/V
-     - 19.841 to 20.084
+     - 19.853 to 20.092
      -
      -
      - extracted
    * - Transfer error
      - worst abs(OUT - VREF - 20 vd), shunt -20 mV to +20 mV at common modes 30 mV and 55 mV
      - at most 15 mV
-     - 0.85 mV
-     - 0.97 mV
-     - 0.98 mV
+     - 0.88 mV
+     - 0.69 mV
+     - 1.02 mV
      - extracted
    * - Input noise density
      - 10 kHz, feedback network included, .noise
      - at most 25 nV/rtHz
-     - 17.9 nV/rtHz
+     - 18.6 nV/rtHz
      -
      -
      - extracted
    * - HD3
      - 50 kHz, 40 mVpp differential in, 0.8 Vpp out
      - at most -60 dBc
-     - -87.6 dBc
-     - -84.7 dBc
-     - -91.1 dBc
+     - -87.3 dBc
+     - -84.6 dBc
+     - -90.8 dBc
      - extracted
    * - HD3, stretch goal
      - as above
      - at most -70 dBc
-     - -87.6 dBc
+     - -87.3 dBc
      -
      -
      - extracted
    * - HD2
      - as above
      -
-     - -78.8 dBc
-     - -77.5 dBc
-     - -76.1 dBc
+     - -78.5 dBc
+     - -77.0 dBc
+     - -75.6 dBc
      - extracted
    * - THD
      - as above, second to ninth harmonic
      -
-     - -78.2 dBc
-     - -76.7 dBc
-     - -76.0 dBc
+     - -77.9 dBc
+     - -76.2 dBc
+     - -75.4 dBc
      - extracted
    * - Input offset sigma
      - no trim, vd = 0
      - at most 1.5 mV
-     - 0.39 mV
+     - 0.41 mV
      -
      -
      - extracted
    * - Phase margin
      - loop broken at OUT, feedback network and full load
      - at least 55 deg
-     - 69.1 deg
-     - 73.7 deg
-     - 63.6 deg
+     - 65.0 deg
+     - 70.1 deg
+     - 58.7 deg
      - extracted
    * - Loop crossover frequency
      - as above
      -
-     - 1.97 MHz
-     - 1.63 MHz
-     - 2.49 MHz
+     - 1.95 MHz
+     - 1.62 MHz
+     - 2.46 MHz
      - extracted
    * - Phase margin with 22 pF
      - as above, 22 pF in place of the ADC's 10 pF
      - at least 45 deg
-     - 63.4 deg
-     - 69.4 deg
-     - 56.5 deg
+     - 59.4 deg
+     - 65.8 deg
+     - 51.8 deg
      - extracted
    * - Supply rejection at DC
      - input-referred change of OUT from VDD = 1.71 V to 1.98 V, vd = 0
      - within 0.3 mV/V
-     - -0.008 mV/V
-     - -0.002 mV/V
-     - -0.021 mV/V
+     - -0.010 mV/V
+     - -0.019 mV/V
+     - -0.022 mV/V
      - extracted
    * - Supply rejection at 10 Hz
      - .ac from VDD, referred to the input by the closed-loop gain
      -
-     - 102 dB
-     - 114 dB
-     - 95 dB
+     - 100 dB
+     - 89 dB
+     - 94 dB
      - extracted
    * - Supply rejection at 100 kHz
      - as above
      - at least 40 dB
-     - 53.3 dB
+     - 53.2 dB
      - 51.3 dB
-     - 55.7 dB
+     - 55.6 dB
      - extracted
    * - Common-mode rejection at DC
      - input-referred change of OUT from 20 mV to 65 mV of common mode, vd = 0, worst of 50
-       mismatch samples (the samples spread from -0.28 mV/V to 0.34 mV/V)
+       mismatch samples (the samples spread from -0.35 mV/V to 0.34 mV/V)
      - within 1 mV/V
-     - 0.34 mV/V
+     - -0.35 mV/V
      -
      -
      - extracted
    * - Common-mode rejection at 10 Hz and 100 kHz
      - .ac from the common mode, worst of the same 50 samples
      -
-     - 69.3 dB, 69.2 dB
+     - 69.1 dB, 68.9 dB
      -
      -
      - extracted
@@ -310,52 +310,52 @@ only, and mismatch rows take 50 fixed-seed samples at tt.
    * - Start-up settling
      - worst of a 10 us ramp, a 1 ms ramp and a step, from all nodes at zero
      - at most 50 us
-     - 3.5 us
-     - 4.1 us
-     - 3.2 us
+     - 3.7 us
+     - 4.3 us
+     - 3.1 us
      - extracted
    * - Start-up settling with mismatch
      - slowest sample
      - at most 50 us
-     - 3.8 us
+     - 3.9 us
      -
      -
      - extracted
    * - HD3 of the model
      - 50 kHz, 0.8 Vpp out
      -
-     - -87.8 dBc
-     - -85.4 dBc
-     - -93.0 dBc
+     - -87.6 dBc
+     - -85.3 dBc
+     - -92.7 dBc
      - model
    * - Model HD3 against transistors
      - abs(model HD3 - transistor HD3); the specification's row at tt, the project's at every
        corner
      - at most 3 dB
-     - 0.24 dB
-     - 0.63 dB
-     - 1.90 dB
+     - 0.30 dB
+     - 0.75 dB
+     - 1.91 dB
      - model
    * - Gain error of the model
      - 1 kHz, from the network's ratio and the loop gain; row at tt
      - within 1%
-     - -0.11%
-     - -0.10%
-     - -0.17%
+     - -0.12%
+     - -0.07%
+     - -0.19%
      - model
    * - Offset sigma of the model
      - kit mismatch terms of the pair, sinks, load mirror and network
      -
-     - 0.39 mV
-     - 0.39 mV
-     - 0.38 mV
+     - 0.46 mV
+     - 0.49 mV
+     - 0.44 mV
      - model
    * - Input noise of the model
      - 10 kHz, root sum of the device shares
      -
-     - 17.9 nV/rtHz
-     - 16.7 nV/rtHz
-     - 18.2 nV/rtHz
+     - 18.6 nV/rtHz
+     - 17.2 nV/rtHz
+     - 19.0 nV/rtHz
      - model
 
 Two figures come from runs outside CI, on the extracted netlists as they were before the enable
@@ -394,8 +394,8 @@ gate was held high, injects until the core runs. This happens on every rising ed
 on the supply ramp.
 
 The figures come from the enable and toggle benches in the same sign-off run as the table above,
-on the extracted blocks. The enable bench starts settled and enabled, holds EN low for 50 us and
-raises it again with a 100 ns edge. It reads the supply current over the last 20 us with EN low,
+on the extracted blocks. The enable bench starts settled and enabled, holds EN low for 50 us with
+CLK running at 4 MHz and CHOP low, and raises EN again with a 100 ns edge. It reads the supply current over the last 20 us with EN low,
 under Gear integration. The toggle bench gives each change of EN a copy of the IP of its own and
 prints the slowest. The six changes are EN low for 100 ns, EN down to VDD/2 for 200 ns, and EN low
 for 2 us and for 20 us, each in the middle of a start-up. The last two are EN rising over 100 us
@@ -417,15 +417,15 @@ core's, and it is counted from the end of EN's last rising edge.
    * - Supply current, disabled
      - EN low, last 20 us of 50 us, load connected
      - at most 1 uA
-     - 2.3 nA
-     - 0.65 nA
+     - 7.9 nA
+     - 4.1 nA
      - 0.33 uA
      - extracted
    * - Supply current, disabled, operating point
      - .op with EN low, the same deck
      -
-     - 1.5 nA
-     - 0.13 nA
+     - 1.6 nA
+     - 0.22 nA
      - 0.33 uA
      - extracted
    * - OUT, disabled
@@ -445,34 +445,34 @@ core's, and it is counted from the end of EN's last rising edge.
    * - Wake-up time
      - after 50 us disabled
      - at most 10 us
-     - 4.04 us
-     - 4.64 us
-     - 3.61 us
+     - 4.01 us
+     - 4.47 us
+     - 3.58 us
      - extracted
    * - Wake-up time with mismatch
      - slowest of 50 samples, each on its own final value
      - at most 10 us
-     - 4.34 us
+     - 4.19 us
      -
      -
      - extracted
    * - Wake-up after a change of EN
      - slowest of the six changes
      - at most 10 us
-     - 4.12 us
-     - 4.81 us
+     - 4.03 us
+     - 4.83 us
      - 3.65 us
      - extracted
    * - Supply current with EN at VDD/2
      - second half of the 10 us dwell, both triggers still off
      -
-     - 3.3 uA
-     - 2.0 uA
-     - 5.7 uA
+     - 5.0 uA
+     - 3.0 uA
+     - 8.5 uA
      - extracted
 
 The disabled current at ff_hot is the leakage of the off devices. The transient and the operating
-point agree there within 0.3%. At tt and ss_cold both are nanoamps and the transient still falls
+point agree there within 2%, and the running CLK adds nothing that shows. At tt and ss_cold both are nanoamps and the transient still falls
 slowly after the 50 us. The slow edge's own wake-up reads zero, since the circuit wakes as EN
 crosses the trigger's upper threshold, before the edge ends. The dwell shows what that edge costs,
 which is the triggers' crossing current.
@@ -480,24 +480,26 @@ which is the triggers' crossing current.
 The drawn macro
 ---------------
 
-Jarlin comes as one macro, cell jarlin, drawn by layout/jarlin.tcl from the three built blocks
+Jarlin comes as one macro, cell jarlin, drawn by layout/jarlin.tcl from the four built blocks
 (``make layout`` writes build/layout/jarlin.gds and its LEF abstract). The network sits upside
-down above the amplifier's input pair, so that P and N reach the pair's tracks in 16 um, and
-the reference sits mirrored above the amplifier's bias trunks. P and N run as a pair of equal
-metal3 straps, each crossing the same four tracks, with no other wire beside them. VINP, VINN,
-VREF and OUT leave the network's tracks at their middles on short metal3 wires 1.2 um and 1.3 um
+down above the amplifier's input pair, so that P and N reach the pair's tracks in 16 um. The
+reference sits above the middle of the amplifier, and the clock block on the amplifier's top
+edge at its east end, beside the amplifier's six phase inputs, which it reaches with straight
+metal3 columns 2 um to 6 um long, each pair of phases wired alike and clear of P, N and OUT.
+P and N run as a pair of equal metal3 straps with no other wire beside them. VINP, VINN, VREF
+and OUT leave the network's tracks at their middles on short metal3 wires 1.2 um and 1.3 um
 wide, since they carry the network's current. VSS comes down a metal3 trunk on the left edge to
-the amplifier's ground buses, and VDD down the right to its supply trunk, with metal4 straps
-over the amplifier's long metal2 buses (Design notes, Drawn macro).
+the amplifier's ground buses, and VDD down the right to its supply trunk and the clock's rail,
+with metal4 straps over the amplifier's long metal2 buses (Design notes, Drawn macro).
 
 .. figure:: figures/jarlin_layout.png
 
    The macro, drawn by scripts/plot_layout.py from build/layout/jarlin.gds: the network at the
-   top left, the reference at the top right and the amplifier below, every pin on the top edge.
+   top left, the reference in the middle and the clock block at the right above the amplifier,
+   every pin on the top edge.
 
-The macro is 245.235 um wide and 216.630 um tall, 53,123 um2, against 42,398 um2 for the three
-blocks alone. Every pin is on metal3 at the top edge, from the LEF's origin at the lower left
-corner. VSS also runs the whole left edge.
+The macro is 245.235 um wide and 219.765 um tall, 53,892 um2. Every pin is on metal3 at the top
+edge, from the LEF's origin at the lower left corner. VSS also runs the whole left edge.
 
 .. list-table::
    :header-rows: 1
@@ -528,7 +530,15 @@ corner. VSS also runs the whole left edge.
      - 1.310 um
      -
    * - EN
-     - 144.300 um to 144.700 um
+     - 199.450 um to 199.850 um
+     - 0.400 um
+     -
+   * - CHOP
+     - 201.450 um to 201.850 um
+     - 0.400 um
+     -
+   * - CLK
+     - 203.450 um to 203.850 um
      - 0.400 um
      -
    * - VDD
@@ -537,39 +547,65 @@ corner. VSS also runs the whole left edge.
      -
 
 The amplifier's inputs P and N are its high-impedance nodes, so their coupling is offset and
-common-mode error. The table sums the capacitors of the macro's extraction with resistance
-(``signoff extract signoff/jarlin_macro.toml jarlin`` on commit cfa9637, read by
-``scripts/net_capacitance.py``) over the pieces of each net. It leaves out the devices' own gate
-capacitance.
+common-mode error, and behind CH1 the pair's gates gp and gn float through each gap, so any
+charge that reaches one gate alone is offset too. The table sums the capacitors of the macro's
+extraction with resistance (``signoff extract signoff/jarlin_macro.toml jarlin`` on commit
+49f5d4a, read by ``scripts/net_capacitance.py``) over the pieces of each net. It leaves out the
+devices' own gate capacitance.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 16 16 16 36
+   :widths: 14 12 12 12 12 12 12 14
 
    * - Net
      - to OUT
-     - to VDD
      - to VSS
+     - to PHASE1
+     - to PHASE2
+     - to gp
+     - to gn
      - all wiring
    * - P
-     - 0.17 fF
+     - 0.01 fF
+     - 7.57 fF
      - 0.03 fF
-     - 13.61 fF
-     - 98.99 fF
+     - 0.03 fF
+     - 1.66 fF
+     - 1.95 fF
+     - 31.70 fF
    * - N
-     - 0.19 fF
+     - 0.01 fF
+     - 6.44 fF
      - 0.03 fF
-     - 16.21 fF
-     - 98.47 fF
+     - 0.03 fF
+     - 5.20 fF
+     - 1.35 fF
+     - 31.14 fF
+   * - gp
+     - 0.05 fF
+     - 9.77 fF
+     - 0.04 fF
+     - 0.05 fF
+     -
+     - 10.31 fF
+     - 85.52 fF
+   * - gn
+     - 0.07 fF
+     - 16.49 fF
+     - 0.06 fF
+     - 0.06 fF
+     - 10.31 fF
+     -
+     - 88.18 fF
 
-The 2.6 fF between P and N to VSS come from the amplifier's own input tracks, which have 7.77 fF
-and 11.19 fF in its extraction alone. The network adds 4.83 fF and 4.28 fF, and the macro's
-straps 1.0 fF and 0.7 fF.
+P and N couple to each other by 13.87 fF along their straps. Each phase line reaches gp and gn
+within 0.02 fF of each other (Design notes, PHASE2 ran beside one input gate). N couples to gp
+3.5 fF more than P does, and we have not traced what that does to the residual offset.
 
 The macro's configuration, signoff/jarlin_macro.toml, runs DRC, LVS (against the leaves'
 schematics), extraction with resistance and the LEF check on the whole, and holds one row. Its
 planted layout fault, P and N crossed in the macro's wiring, is caught by LVS. The figures come
-from ``signoff run signoff/jarlin_macro.toml`` inside the CI run on commit 1aa3613, which
+from ``signoff run signoff/jarlin_macro.toml`` inside the CI run on commit 49f5d4a, which
 ends SIGNOFF PASS.
 
 .. list-table::
@@ -584,39 +620,43 @@ ends SIGNOFF PASS.
      - ff_hot
      - View
    * - Closed-loop gain
-     - 1 kHz, ac bench
+     - 1 kHz, ac bench, CHOP low
      - 19.8 V/V to 20.2 V/V
-     - 19.969
-     - 19.972
-     - 19.954
+     - 19.967
+     - 19.978
+     - 19.951
      - macro
    * - Closed-loop peaking
      - largest gain over 10 Hz to 100 MHz against 1 kHz
      -
      - below 1e-6 dB
      - below 1e-6 dB
-     - below 1e-6 dB
+     - 0.28 dB
      - macro
    * - Wiring
      - sum of the extracted capacitors
      -
-     - 2,845 fF
+     - 3,502 fF
      -
      -
      - macro
 
 The macro's wires take about 0.01% of gain against the blocks with ideal wires between them
-(19.970, 19.973 and 19.956 above). The response has no peak: its largest gain is the
-low-frequency one.
+(19.968, 19.979 and 19.953 in Electrical characteristics). At tt and ss_cold the response has no
+peak. At ff_hot it peaks by 0.28 dB on the macro and by 0.09 dB on the schematic, which it did
+not before the choppers: the larger folding cascodes and CH3 in the load path cost phase margin
+there (58.7 degrees on the extracted blocks, against 63.6 before).
 
 The whole circuit's rows also run on the macro extracted whole with resistance, from
 macro/jarlin.toml (``make macro-rows``, outside CI for its run time, Design notes, Drawn macro).
+Everything in this paragraph and the table below comes from before the chopped input stage, and
+has not been run since.
 The transfer, start-up, noise, HD3, loop, supply and supply-rejection figures come from that run
 on commit cfa9637, which we stopped before its enable benches. The gain, offset, common-mode,
 enable and toggle figures come from ``signoff sim macro/jarlin.toml BENCH --corner C`` with the
 decks of the commit after it. The model bench keeps the blocks, and the headroom bench does not
 run on the macro. Every row holds. The figures on the blocks are in the tables above, within
-0.2 mV of transfer error, 1.1 dB of HD3 and 0.002 V/V of gain of these. The mismatch rows draw
+0.2 mV of transfer error, 1.1 dB of HD3 and 0.002 V/V of gain of these at that time. The mismatch rows draw
 other samples on the macro, whose devices are numbered flat.
 
 .. list-table::
@@ -724,6 +764,162 @@ other samples on the macro, whose devices are numbered flat.
      - 4.82 us
      - 3.66 us
 
+The chopped input stage
+-----------------------
+
+With CHOP high the first stage is chopped at half of CLK, 1 MHz in every bench. CH1 swaps P and N
+at the input pair's gates, CH2 swaps the pair's side of the folding nodes at the cascodes'
+sources, and CH3 swaps which load device sits at o1 and which at the diode node dg, so that the
+mismatch of the pair, the folding sinks and the load mirror moves to 1 MHz. The cascodes and the
+second stage stay unchopped. The clock block jarlin_clk gates CLK with EN and CHOP, divides it by
+two in a static flip-flop held in phase 1 while either is low, and makes three phase pairs. With
+CHOP low the choppers stand still in phase 1 and every row above holds with them in the path.
+The ripple reduction loop that is to remove the chopped offset's square wave from OUT is not built
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 44
+
+   * - Switches
+     - Devices
+     - Phases
+     - Why
+   * - CH1
+     - four nfet_01v8, 1/0.15 um
+     - PHASE1, PHASE2, with a gap of at least 2 ns
+     - P and N are never shorted. The inputs sit near 0.1 V under a 1.8 V gate.
+   * - CH2
+     - four nfet_01v8, 2/0.15 um
+     - FOLD1, FOLD2, overlapping for one gate's delay
+     - makes before it breaks, since the folding nodes carry 20 uA each
+   * - CH3
+     - four pfet_01v8_lvt, 6/0.35 um
+     - LOAD1_N, LOAD2_N, low when on, breaking for one gate's delay
+     - the load's drains sit 0.5 V to 0.7 V below VDD. 6 um keeps the output-side switch's
+       resistance from costing HD3 at ff_hot.
+
+CH2 and CH3 switch together a few gates before CH1 closes the other way, so that through CH1's
+gap the pair's correcting current keeps its sign (Design notes, The mirror's positional offset
+held the residual near 12 uV). The clock block's own figures come from ``signoff run
+signoff/jarlin_clk.toml`` in the CI run on commit 49f5d4a, on its extracted layout with 0.1 pF on
+each phase. Its bench prints the overlap, the break and the swap beside the row, and its planted
+fault (the gap delay bypassed) is caught by the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 11 11 11 11
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - View
+   * - Gap between PHASE1 and PHASE2
+     - at least 2 ns
+     - 5.84 ns
+     - 7.88 ns
+     - 4.38 ns
+     - extracted
+   * - Overlap of FOLD1 and FOLD2, break of LOAD1_N and LOAD2_N
+     -
+     - 0.36 ns
+     - 0.51 ns
+     - 0.21 ns
+     - extracted
+   * - CH2 and CH3 swap before CH1 closes, by
+     -
+     - 0.68 ns
+     - 1.12 ns
+     - 0.42 ns
+     - extracted
+
+The whole circuit's chopped rows are the project's own (Jarlin architecture, section The chopped
+input stage), each with its reason in signoff/jarlin.toml, from the CI run on commit 49f5d4a on
+the extracted blocks. The residual offset is P - N averaged over 20 whole chopper periods at zero
+shunt voltage, the offset OUT against VREF at the pin over 10, referred to the input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 13 13 13 15
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - View
+   * - Residual offset
+     - within 10 uV
+     - 7.6 uV
+     - 12.0 uV, missed
+     - -8.5 uV
+     - extracted
+   * - Residual offset with mismatch, 3 samples
+     - within 10 uV
+     - 6.7, 6.4 and 11.5 uV, missed
+     -
+     -
+     - extracted
+   * - Offset sigma, 20 samples
+     - at most 0.2 mV
+     - 0.14 mV
+     -
+     -
+     - extracted
+   * - Offset, every sample
+     - within 0.5 mV
+     - -0.29 mV to 0.30 mV
+     -
+     -
+     - extracted
+   * - Transfer error
+     - at most 15 mV
+     - 1.57 mV
+     - 1.03 mV
+     - 1.64 mV
+     - extracted
+   * - HD3 at 50 kHz, 0.8 Vpp out
+     - at most -60 dBc
+     - -86.8 dBc
+     - -84.0 dBc
+     - -90.0 dBc
+     - extracted
+   * - Supply current
+     - at most 450 uA
+     - 400 uA
+     -
+     -
+     - extracted
+   * - Ripple on OUT, peak-to-peak over 10 periods
+     - 2 mV with the ripple loop, not built
+     - 0.64 mV
+     - 1.35 mV
+     - 0.84 mV
+     - extracted
+   * - Ripple on OUT, 20 samples
+     -
+     - 1.97 mV to 28.4 mV
+     -
+     -
+     - extracted
+
+The residual misses because of an offset that chopping cannot reach. The current difference
+between the load device at o1 and the one at dg follows their drain voltages, which belong to the
+positions and not to the devices, and o1 sits 7 mV to 17 mV from dg, with opposite signs at
+ss_cold and ff_hot. Under mismatch that offset moves with every bias current, about 5 uV sigma.
+The design notes record the attempts (Design notes, Chopped input stage). Without the ripple loop
+OUT carries the chopped offset as a square wave of 21 times its size, so an ADC reading OUT must
+average whole chopper periods, as the rows do.
+
+.. figure:: figures/chop.png
+
+   P - N and OUT against VREF of one mismatch sample at tt on the extracted blocks, with CHOP low
+   and high, drawn by scripts/plot_datasheet.py from ``make plot-chop``. Unchopped, the sample's
+   offset holds P - N at 230 uV. Chopped, P - N and OUT swing about their means, which the
+   network's ratio mismatch and the residual set, and the spikes mark CH1's gaps.
+
 Where the HD3 comes from
 ------------------------
 
@@ -733,7 +929,7 @@ impedance over one plus the global loop gain at the harmonic. The loop holds OUT
 sinusoidal, so the output PMOS's inversion term must carry the loads' current divided by its own
 drain modulation, and the Bessel terms of the paper (equations (18) and (21) to (24), carried to
 order 5) give what a sine at the gate delivers instead. The 2f part goes back to the gate through
-the loop and mixes into 3f. At tt the shares are:
+the loop and mixes into 3f. At tt the shares, from the model bench in the CI run on commit 49f5d4a, are:
 
 .. list-table::
    :header-rows: 1
@@ -741,18 +937,18 @@ the loop and mixes into 3f. At tt the shares are:
    * - Source
      - HD3 alone
    * - drain modulation of the output PMOS and the sink's drain conductance
-     - -90.5 dBc
+     - -90.3 dBc
    * - second-order interaction through the gate
-     - -99.4 dBc
+     - -99.2 dBc
    * - Bessel gate terms at X = 2.78, x = 0.44 (37 mV at the gate)
      - -155 dBc
    * - the paper's saturation term, y = 15.5
      - -178 dBc
    * - all together, with their phases
-     - -87.8 dBc
+     - -87.6 dBc
 
-The Miller loop lowers OUT's impedance by 19.5 dB at 150 kHz and the global loop gain there is
-22.6 dB. The transistors give -87.6 dBc in the same run. The drain
+The Miller loop lowers OUT's impedance by 19.4 dB at 150 kHz and the global loop gain there is
+22.6 dB. The transistors give -87.3 dBc in the same run. The drain
 side sets the figure and the gate side, at X near the second null, lies far below it.
 
 The specification asks for the offset sigma on the schematic with mismatch. The sign-off row

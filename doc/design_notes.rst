@@ -489,7 +489,12 @@ Timing of the chopped deck
    evaluate as the rest (one start-up sample alone took 129 s, and 55 s with the clock block
    replaced by six resistors, for the same points). The chopped hd3 and transfer runs came last
    in signoff's order, from 22 minutes in, and took up to 459 s each. Their rows now come first
-   in the configuration, and the offset samples run 10 periods (14 us) in place of 20.
+   in the configuration, and the offset samples run 10 periods (14 us) in place of 20. CI on a
+   clean clone of commit 49f5d4a then took 35 min 52 s, its spec group 27 minutes and its
+   faults 4.5, still over the 30 minutes of the budget, and the pending list holds it. The
+   chopped runs there took 200 s to 460 s each, and the 50 start-up samples about 90 CPU
+   minutes of the group's 200. Cutting the clock block's device count, and running the short
+   configurations beside the whole circuit's, are what is left to try.
 
    Three chopped hd3 and three chopped transfer runs of that length would have cost about 50
    CPU minutes, half the whole configuration's spec group before, and the longest single run

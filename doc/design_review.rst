@@ -314,8 +314,8 @@ are covered only by what the plan holds for it, and signoff/pending lists them.
        pair's correcting current keeps its sign through the gap (Design notes, The mirror's
        positional offset held the residual near 12 uV).
      - jarlin_clk's nonoverlap row at every corner, which also prints CH2's overlap and CH3's
-       break; chop_residual at every corner. chop_ripple, which the finding names, comes with
-       the ripple loop.
+       break (0.21 ns to 0.51 ns); chop_residual at every corner. chop_ripple, which the finding
+       names, comes with the ripple loop.
    * - 24
      - With CH4 ahead of the sense transconductor the ripple loop's own offset reaches OUT one to
        one, 7.5 mV peak-to-peak at the worst of 20 samples.
@@ -328,8 +328,8 @@ are covered only by what the plan holds for it, and signoff/pending lists them.
      - serious
      - A 20 us chopped deck timed before any row was written, and each chopped bench sized from
        it.
-     - The timing in the design notes (Timing of the chopped deck) and the CI time of the first
-       chopped landing in the README.
+     - The timing in the design notes (Timing of the chopped deck). CI took 35 min 52 s on the
+       first chopped landing, over the 30 minutes, and the pending list holds it.
    * - 26
      - Without mismatch a static CH3 changes nothing, and OUT against the bench's VREF carries
        8.2 uV of the bench's 10 Ohm, so chop_residual could neither see its fault nor its own
@@ -337,5 +337,6 @@ are covered only by what the plan holds for it, and signoff/pending lists them.
      - serious
      - The residual is read as P - N over whole chopper periods, at every corner without
        mismatch and in 3 fixed-seed samples at tt.
-     - chop_residual and chop_residual_mismatch; the planted fault ch3_static, caught by
-       chop_residual_mismatch.
+     - chop_residual and chop_residual_mismatch; the planted fault ch3_static, aimed at
+       chop_residual_mismatch. Both rows miss today and stand on the pending list with the
+       fault, which reads about 150 uV against about 10 uV without it.

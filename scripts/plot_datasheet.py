@@ -48,7 +48,7 @@ PLOTS = ("gain", "noise", "loop", "startup", "hd3", "rejection", "enable", "chop
 
 # The chopper plot reads one mismatch sample of the chop_mismatch bench run with CHOP low and high
 # (make plot-chop), over its last few chopper periods
-CHOP_FOLDERS = {"CHOP low": "tt_chop_0.0_sample_1", "CHOP high": "tt_chop_1.0_sample_1"}
+CHOP_FOLDERS = {"CHOP low": "tt_chop_0.0_periods_10_sample_1", "CHOP high": "tt_chop_1.0_periods_10_sample_1"}
 CHOP_SHOWN_S = 4e-6
 
 
