@@ -85,8 +85,8 @@ xnphase1_pre phase1_n phase1_set VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
 xpphase1_pre phase1_n phase1_set VDD VDD sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnphase2_pre phase2_n phase2_set VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpphase2_pre phase2_n phase2_set VDD VDD sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* W of 2 um and 4 um drive the switches' gates and the macro's wiring, 0.2 pF, in about 1 ns,
-* with the PMOS twice the NMOS so that the edges cross near mid-rail
+* W of 2 um and 4 um drive the switches' gates and the macro's wiring, up to 0.2 pF,
+* with the PMOS twice the NMOS, whose mobility is about twice the PMOS's
 xnphase1 PHASE1 phase1_n VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpphase1 PHASE1 phase1_n VDD VDD sky130_fd_pr__pfet_01v8_hvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnphase2 PHASE2 phase2_n VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
