@@ -13,15 +13,16 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
-import measure  # noqa: E402
-from measure import BadRun, read_vectors  # noqa: E402
+import reading  # noqa: E402
+from reading import BadRun, read_vectors  # noqa: E402
+import response  # noqa: E402
 import jarlin_model as model  # noqa: E402
 
 NGSPICE_MINUTES = 20
 
 # The model reads the operating point wherever the loop holds OUT, so it allows an output
 # error like the mismatch benches do, and still needs the reference current in its window.
-OUT_ERROR_MAX_MV = measure.MISMATCH_OUT_ERROR_MAX_MV
+OUT_ERROR_MAX_MV = reading.MISMATCH_OUT_ERROR_MAX_MV
 
 # Decks, each run in a folder of its own
 DECKS = {
@@ -174,7 +175,7 @@ def simulate(name, deck, base):
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BadRun(f"ngspice stopped with exit {result.returncode} in the {name} simulation; see {folder}/run.log.")
-    error = measure.ERROR_LINE.search(result.stdout + result.stderr)
+    error = reading.ERROR_LINE.search(result.stdout + result.stderr)
     if error:
         raise BadRun(f"The {name} simulation logged an error: {error[0].strip()}")
     return folder
@@ -190,7 +191,7 @@ def read_table(folder, file_name, header):
         raise BadRun(f"{file_name} does not begin with the header '{' '.join(header)}'.")
     rows = {}
     for words in lines[1:]:
-        if len(words) != len(header) or not all(measure.is_number(word) for word in words[1:]):
+        if len(words) != len(header) or not all(reading.is_number(word) for word in words[1:]):
             raise BadRun(f"{file_name} has a line that is not a name and {len(header) - 1} numbers: '{' '.join(words)}'.")
         values = [float(word) for word in words[1:]]
         if not np.all(np.isfinite(values)):
@@ -227,7 +228,7 @@ def read_printed(folder, *names):
     figures = {}
     for name in names:
         found = re.findall(rf"^{name} = (\S+)$", text, re.M)
-        if len(found) != 1 or not measure.is_number(found[0]):
+        if len(found) != 1 or not reading.is_number(found[0]):
             raise BadRun(f"The {folder.name} run printed no single number for {name}.")
         figures[name] = float(found[0])
     return figures
@@ -241,7 +242,7 @@ def stage_model(folders, vdd, vref, phit):
     out, both = read_vectors(stage, "drain_sweep.txt", "v-sweep", "i_both")
     sink_out, sink = read_vectors(stage, "sink_sweep.txt", "v-sweep", "i_sink")
     for name, scale in (("drain_sweep.txt", out), ("sink_sweep.txt", sink_out)):
-        measure.require_increasing(name, "v-sweep", scale)
+        reading.require_increasing(name, "v-sweep", scale)
     if not np.array_equal(out, sink_out):
         raise BadRun("The drain and sink sweeps do not share their OUT points.")
 
@@ -266,9 +267,9 @@ def loop_model(folders):
     if abs(bias[0]) > OUT_ERROR_MAX_MV:
         raise BadRun(f"The open-loop run holds OUT {bias[0]:.4g} mV from VREF, so its bias is off.")
     frequency, impedance = read_vectors(open_loop, "open_loop.txt", "frequency", "z_out")
-    measure.require_increasing("open_loop.txt", "frequency", frequency)
-    measure.require_complex("open_loop.txt", z_out=impedance)
-    gain_frequency, gain = measure.loop_gain(folders["loop"], OUT_ERROR_MAX_MV)
+    reading.require_increasing("open_loop.txt", "frequency", frequency)
+    reading.require_complex("open_loop.txt", z_out=impedance)
+    gain_frequency, gain = response.loop_gain(folders["loop"], OUT_ERROR_MAX_MV)
     return model.Loop(frequency, impedance, gain_frequency, gain)
 
 
@@ -337,7 +338,7 @@ def evaluate(folders, devices, network, env):
 
     # The transistors' HD3 only at the hd3 conditions, so a circuit off them prints no error
     try:
-        transistor = measure.hd3(folders["hd3"])
+        transistor = response.hd3(folders["hd3"])
     except BadRun as reason:
         return figures, f"No transistor HD3: {reason}"
     if "hd3_dbc" not in transistor:
@@ -359,7 +360,7 @@ def main():
             jobs = {name: pool.submit(simulate, name, compose(DECKS[name], env, devices=devices), base)
                     for name in ("operating_point", "open_loop", "loop", "rnet", "hd3")}
             op_folder = jobs["operating_point"].result()
-            measure.check_alive(op_folder, OUT_ERROR_MAX_MV)
+            reading.check_alive(op_folder, OUT_ERROR_MAX_MV)
             gate_v, out_v = (value[0] for value in read_vectors(op_folder, "bias.txt", "gate_v", "out_v"))
             stage_folder = simulate("stage", compose(DECKS["stage"], env, {"gate_v": gate_v, "out_v": out_v}), base)
             folders = {name: job.result() for name, job in jobs.items()}

@@ -12,8 +12,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import (GAIN, HD3_FREQUENCY_HZ, REJECTION_CURVE, STARTUP_FILES, TOGGLE_FILES, BadRun, loop,  # noqa: E402
-                     read_vectors, require_complex, require_increasing, tian_loop_gain)
+from reading import GAIN, BadRun, read_vectors, require_complex, require_increasing  # noqa: E402
+from rejection import REJECTION_CURVE  # noqa: E402
+from response import HD3_FREQUENCY_HZ, loop, tian_loop_gain  # noqa: E402
+from settling import STARTUP_FILES, TOGGLE_FILES  # noqa: E402
 
 DEFAULT_ROOT = ROOT / "build/signoff/jarlin"
 DEFAULT_OUT = ROOT / "doc/figures"
