@@ -642,8 +642,12 @@ def test_supply_short_run_fails(tmp_path, monkeypatch, capsys):
 
 # Chopper
 
-def write_chop(folder, residual_uv=4.0, offset_mv=0.1, ripple_mv=12.0, length_us=24.0):
-    """A chopped run: P - N and OUT as square waves of 1 us about their means, sampled unevenly."""
+def write_chop(folder, residual_uv=4.0, offset_mv=0.1, ripple_mv=12.0, length_us=24.0, second_fclk=0.0):
+    """A chopped run: P - N and OUT as square waves of 1 us about their means, sampled unevenly.
+
+    o1 - dg is a square wave about 2 mV. la - lb swings between +3 mV while LOAD1_N is low (la
+    feeds o1's cascode) and -3 mV while it is high, so the o1 side's drain sits 3 mV above dg's.
+    """
     write_alive(folder)
     coarse = np.arange(round((length_us - 3.0) * 100)) * 10e-9
     time = np.concatenate((coarse, (length_us - 3.0) * 1e-6 + np.arange(3001) * 1e-9))
@@ -651,8 +655,19 @@ def write_chop(folder, residual_uv=4.0, offset_mv=0.1, ripple_mv=12.0, length_us
     square = np.sign(np.sin(2 * np.pi * (time - 2.5e-9) / 1e-6))
     vref = np.full(len(time), 0.9)
     out = vref + 20 * offset_mv * 1e-3 + ripple_mv * 1e-3 / 2 * square
+    load1_n = (square < 0).astype(float)
     write_table(folder / "chop.txt", ("time", time), ("input_uv", residual_uv + 300.0 * square), ("out", out),
-                ("vref", vref), ("idd_ua", np.full(len(time), 401.0)))
+                ("vref", vref), ("idd_ua", np.full(len(time), 401.0)), ("o1_dg_mv", 2.0 + 0.5 * square),
+                ("la_lb_mv", 3.0 * square), ("load1_n", load1_n), ("second_fclk", np.full(len(time), second_fclk)))
+
+
+def write_chop_second(folder, residual_uv=6.0, fclk=4e6, periods=20):
+    """The second run at CLK = fclk: P - N as a square wave of the chopper's period about its mean."""
+    period = 2 / fclk
+    time = np.linspace(0, 4e-6 + periods * period, 20001)
+    square = np.sign(np.sin(2 * np.pi * (time - 0.25e-9) / period))
+    write_table(folder / "chop_second.txt", ("time", time), ("input_uv", residual_uv + 300.0 * square),
+                ("fclk", np.full(len(time), fclk)))
 
 
 def test_chop_known_answer(tmp_path, monkeypatch, capsys):
@@ -664,6 +679,30 @@ def test_chop_known_answer(tmp_path, monkeypatch, capsys):
     assert figures["ripple_mv"] == pytest.approx(12.0, abs=1e-6)
     assert figures["idd_ua"] == pytest.approx(401.0)
     assert figures["periods"] == 20
+    assert figures["o1_dg_mv"] == pytest.approx(2.0, abs=0.01)
+    assert figures["mirror_drains_mv"] == pytest.approx(3.0, abs=0.05)
+    assert "residual_second_uv" not in figures
+
+
+def test_chop_second_clock(tmp_path, monkeypatch, capsys):
+    write_chop(tmp_path, second_fclk=4e6)
+    write_chop_second(tmp_path)
+    code, figures, _ = run("chop", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["residual_uv"] == pytest.approx(4.0, abs=0.05)
+    assert figures["second_fclk_mhz"] == pytest.approx(4.0)
+    assert figures["residual_second_uv"] == pytest.approx(6.0, abs=0.05)
+
+
+def test_chop_second_clock_missing_fails(tmp_path, monkeypatch, capsys):
+    write_chop(tmp_path, second_fclk=4e6)
+    assert_fails("chop", tmp_path, monkeypatch, capsys)
+
+
+def test_chop_second_clock_of_other_length_fails(tmp_path, monkeypatch, capsys):
+    write_chop(tmp_path, second_fclk=4e6)
+    write_chop_second(tmp_path, periods=10)
+    assert_fails("chop", tmp_path, monkeypatch, capsys)
 
 
 def test_chop_offset_run_of_ten_periods(tmp_path, monkeypatch, capsys):
