@@ -48,7 +48,7 @@ set rnet_y 203.735
 set ref_x 188.0
 set ref_y 150.135
 set clk_x 189.65
-set clk_y 176.05
+set clk_y 176.65
 set top 217.635
 place jarlin_amp xamp 0 0 0
 place jarlin_rnet xrnet v $rnet_x $rnet_y
@@ -128,7 +128,7 @@ foreach {first second output_x first_y second_y} {
     LOAD1_N LOAD2_N 32.605 139.16 138.36
 } {
     foreach x [list [clk_x $output_x] [clk_x [expr {$output_x + 1.08}]]] y [list $first_y $second_y] {
-        vwire metal3 $x [expr {$second_y - 0.25}] [clk_y 31.55] 0.5
+        vwire metal3 $x [expr {$second_y - 0.25}] [clk_y 32.15] 0.5
         via2 $x $y
     }
 }

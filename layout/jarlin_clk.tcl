@@ -28,7 +28,7 @@ set lower {
     {{xnclock_square 1 0.15 VSS clock_gate_n clock_square} {xpclock_square 2 0.15 VDD clock_gate_n clock_square}}
     {{xnclock_n 1 0.15 VSS clock_square clock_n} {xpclock_n 2 0.15 VDD clock_square clock_n}}
     {{xnclock 1 0.15 VSS clock_n clock} {xpclock 2 0.15 VDD clock_n clock}}
-    {{xnmaster_in 1 0.15 state_n clock_n master} {xpmaster_in 1 0.15 state_n clock master} shifted}
+    {{xnmaster_in 1 0.15 state_late_n clock_n master} {xpmaster_in 1 0.15 state_late_n clock master} shifted}
     {{xnmaster_nor0 1 0.15 VSS master master_q} {xpmaster_nor1 2 0.15 master_nor_mid master master_q}}
     {{xnmaster_nor1 1 0.15 master_q run_n VSS} {xpmaster_nor0 2 0.15 master_nor_mid run_n VDD}}
     {{xnmaster_back 0.42 0.15 VSS master_q master_back} {xpmaster_back 0.42 0.15 VDD master_q master_back}}

@@ -42,11 +42,14 @@ xnclock clock clock_n VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as
 xpclock clock clock_n VDD VDD sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Divide by two
-* Static master-slave flip-flop with state_n fed back to its input; the NORs hold state at 0,
-* which is phase 1, while run_n is high. Static so that a stopped CLK keeps its phase.
+* Static master-slave flip-flop with the state's complement fed back to its input; the NORs hold
+* state at 0, which is phase 1, while run_n is high. Static so that a stopped CLK keeps its phase.
+* The feedback is state_late_n, three inverters after the slave, because both latches see through
+* while clock and clock_n cross. Fed from state_n, the new state raced back through the master
+* within that one inverter's delay on the netlist without wiring, and the divider stood still.
 * master, transparent while clock is low
-xnmaster_in master clock_n state_n VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpmaster_in master clock state_n VDD sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnmaster_in master clock_n state_late_n VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpmaster_in master clock state_late_n VDD sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnmaster_nor0 master_q master VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnmaster_nor1 master_q run_n VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpmaster_nor0 master_nor_mid run_n VDD VDD sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
