@@ -10,9 +10,8 @@ vdiff vd 0 0
 echo "case device margin_v" > headroom.txt
 echo "iref_ua out_error_mv" > alive.txt
 
-* Devices left out on purpose: the cascode-bias triode device, the source-side device of each load
-* stack, the chopper switches and the reference's start-up pull-up, sense device and switches,
-* which sit in triode or off by design.
+* Devices left out on purpose: the two cascode-bias triode devices, the chopper switches and the
+* reference's start-up pull-up, sense device and switches, which sit in triode or off by design.
 
 * OUT at VREF (common mode 42.5 mV), at the top of the swing (inputs 65 and 45 mV)
 * and at the bottom (inputs 20 and 40 mV), with vd = 1.6 (cm - 42.5 mV)
@@ -25,15 +24,15 @@ foreach case 42.5m 55m 30m
   let out_error_mv = 1000*(v(out) - v(vref_src) - 20*v(vd))
   echo "$&iref_ua $&out_error_mv" >> alive.txt
 
-  foreach dev xamp.xnbias xamp.xncasc xamp.xsinka xamp.xsinkb xamp.xcasca xamp.xcascb xamp.xsinkout xref.xndiode xref.xndegen0 xref.xndegen1 xref.xndegen2 xref.xndegen3 xref.xnout0 xref.xnout1
+  foreach dev xamp.xnbias xamp.xnbiasvbp xamp.xncasc xamp.xsinka xamp.xsinkb xamp.xcasca xamp.xcascb xamp.xsinkout xref.xndiode xref.xndegen0 xref.xndegen1 xref.xndegen2 xref.xndegen3 xref.xnout0 xref.xnout1
     let margin = abs(@m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
     echo "$case $dev $&margin" >> headroom.txt
   end
-  foreach dev xamp.xpbias xamp.xpcasc xamp.xtail xamp.xinp xamp.xinn xref.xpdiode xref.xpmirror xref.xpout0 xref.xpout1
+  foreach dev xamp.xcasco1 xamp.xcascdg xamp.xpreplica xamp.xpbias xamp.xpcasc xamp.xtail xamp.xinp xamp.xinn xref.xpdiode xref.xpmirror xref.xpout0 xref.xpout1
     let margin = abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
     echo "$case $dev $&margin" >> headroom.txt
   end
-  foreach dev xamp.xloada1 xamp.xloadb1 xamp.xout
+  foreach dev xamp.xloada xamp.xloadb xamp.xout
     let margin = abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
     echo "$case $dev $&margin" >> headroom.txt
   end

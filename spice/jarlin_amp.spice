@@ -25,6 +25,11 @@ xnclampibp IBP disable VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 a
 xpclampibn IBN enable VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * cascode bias off, which also opens the folded branches
 xnclampvbn vbn disable VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* load cascode bias off, and dg at VDD, since the cascodes then leave it between two off devices.
+* The dg clamp is the o1 clamp's twin, so that their off-state leakage (0.9 nA each at ff_hot)
+* enters both sides of the load alike.
+xpclampvbp vbp enable VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpclampdg dg enable VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * o1 to VDD turns the output PMOS off. Minimum size, since o1 is the high-impedance node and every
 * fF of junction here adds to the Miller loop's C1.
 xpclampo1 o1 enable VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -46,6 +51,17 @@ xncasc vbn vbn ncasc VSS sky130_fd_pr__nfet_01v8 W=20 L=5 nf=2 ad=2.9 as=5.8 pd=
 * at tt (0.36 V at ss_cold, 0.68 V at ff_hot as the reference current moves). The threshold cancels
 * because its gate rides one cascode VGS above its drain.
 xntriode ncasc vbn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* load cascode gate bias
+* 10 uA copy of the NMOS bias line
+xnbiasvbp vbp IBP VSS VSS sky130_fd_pr__nfet_01v8 W=25 L=15 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* replica of one load cascode at half its width for the same current density, so their VSG cancel
+* and the cascodes' sources sit at the triode drop below VDD
+xpreplica vbp vbp pcasc VDD sky130_fd_pr__pfet_01v8 W=240 L=1 nf=20 ad=34.8 as=38.28 pd=245.8 ps=270.4
+* Deliberately in triode, and of the replica's flavour so that the drop follows the reference
+* current as the mirror's VDsat does. W/L of 3.75 puts the mirror 84 mV, 93 mV and 95 mV over its
+* VDsat at ss_cold, tt and ff_hot and leaves the cascodes at least 68 mV at every crossing.
+xptriode pcasc vbp VDD VDD sky130_fd_pr__pfet_01v8 W=7.5 L=2 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * tail
 * 12 x the PMOS bias line for 120 uA, VDsat about 0.08 V against at least 0.43 V of VSD at ss_cold
@@ -78,33 +94,40 @@ xcasca o1 vbn ca VSS sky130_fd_pr__nfet_01v8 W=40 L=5 nf=4 ad=5.8 as=8.7 pd=41.1
 xcascb dg vbn cb VSS sky130_fd_pr__nfet_01v8 W=40 L=5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * CH2, folding-node chopper on overlapping phases, so that it makes before it breaks
-* Each switch carries a cascode's 20 uA. W of 2 um drops 9 mV to 18 mV of the sinks' headroom and
-* keeps the channel charge near 3 fC.
-xch2a1 fa FOLD1 ca VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xch2b1 fb FOLD1 cb VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xch2a2 fa FOLD2 cb VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xch2b2 fb FOLD2 ca VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Each switch carries a cascode's 20 uA, and the difference of its on-resistance from its partner's
+* moves the folding nodes by the positions, which the nodes' conductance turns into residual. W of
+* 4 um halves the resistance of 2 um and its threshold spread, and took 2 uV off the worst of the
+* three mismatch samples at tt; 8 um gained 0.1 uV more. The channel charge stays near 6 fC.
+xch2a1 fa FOLD1 ca VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xch2b1 fb FOLD1 cb VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xch2a2 fa FOLD2 cb VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xch2b2 fb FOLD2 ca VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * load mirror
-* simple lvt mirror, 400 um2 each for flicker, each side two devices of L = 2.5 um in series for
-* about the output resistance of L = 5 um. The stack's threshold puts o1 7 mV, 17 mV and 8 mV from
-* the diode node dg at tt, ss_cold and ff_hot, against 9 mV, 24 mV and 10 mV with one device of
-* L = 5 um, and that offset follows the positions, so chopping leaves it.
-xloada0 la_mid dg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=2.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-xloada1 la dg la_mid VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=2.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-xloadb0 lb_mid dg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=2.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-xloadb1 lb dg lb_mid VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=2.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* lvt, gates on dg, drains chopped by CH3. W/L of 24 keeps its VDsat low enough that the triode bias
+* can hold it 84 mV to 95 mV deep in saturation at the corners, since its drain conductance sets how
+* much the cascodes' threshold difference moves the residual. L = 4 um keeps the gate area
+* at 384 um2, as the flicker budget asks, and the pole at dg where the phase margin at ff_hot wants
+* it: at 120/5 the margin fell by 3.7 degrees on the schematic.
+xloada la dg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=96 L=4 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1
+xloadb lb dg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=96 L=4 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1
 
 * CH3, load chopper on its own phase pair with a one-gate break, low when on
-* The drains sit 0.6 V to 0.75 V below VDD, where only a PMOS with the lvt threshold conducts. The
-* gates stay on dg, on the cascode side, so the switch's drop costs the load headroom and not the
-* mirror's ratio or its pole. 6 um at the lvt minimum L: at 2 um the output-side switch's
-* resistance, modulated by o1's swing, cost 2.3 dB of HD3 at ff_hot (-88.9 dBc against -92.0 dBc
-* with ideal switches), and 6 um gives back 2 dB of it.
-xch3a1 la LOAD1_N o1 VDD sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xch3b1 lb LOAD1_N dg VDD sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xch3a2 la LOAD2_N dg VDD sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xch3b2 lb LOAD2_N o1 VDD sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Between the mirror drains and the cascodes' sources, out of o1's swing, so its resistance no
+* longer costs HD3 and its charge lands on nodes of 1/gm. 12 um halves the drop of 6 um, which the
+* cascode needs at the crossing fs, 1.71 V and 85 C.
+xch3a1 la LOAD1_N co1 VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xch3b1 lb LOAD1_N cdg VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xch3a2 la LOAD2_N cdg VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xch3b2 lb LOAD2_N co1 VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+
+* load cascodes
+* Unchopped, so their threshold difference moves la and lb apart by the positions, about 6.7 uV of
+* residual for each mV. pfet_01v8 has half the lvt's mismatch term (5.9 mV um against 10.9 mV um a
+* device), and 480 um2 each holds the difference at 0.38 mV sigma, 2.5 uV. Its higher threshold
+* only lowers vbp. W/L of 480 keeps 20 uA in weak inversion, VDsat under 0.1 V.
+xcasco1 o1 vbp co1 VDD sky130_fd_pr__pfet_01v8 W=480 L=1 nf=40 ad=69.6 as=73.08 pd=491.6 ps=516.2
+xcascdg dg vbp cdg VDD sky130_fd_pr__pfet_01v8 W=480 L=1 nf=40 ad=69.6 as=73.08 pd=491.6 ps=516.2
 
 * second stage, sized by the moderate-inversion Bessel analysis
 * (Filanovsky, Oliveira and Tchamov, "Using Modified Bessel Functions For Analysis of Nonlinear
@@ -123,8 +146,9 @@ xout OUT o1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=112 L=1 nf=8 ad=16.24 as=20.3 
 xsinkout OUT IBP VSS VSS sky130_fd_pr__nfet_01v8 W=225 L=15 nf=9 ad=36.25 as=36.25 pd=252.9 ps=252.9
 
 * Miller compensation
-* about 1.2 kOhm, above 1/gm of the output device so the zero sits in the left half-plane
-xnull o1 cz VSS sky130_fd_pr__res_high_po_1p41 l=4
+* about 1.9 kOhm, above 1/gm of the output device so the zero sits in the left half-plane. It was
+* 1.2 kOhm before the cascoded load; the lower zero gave back 1.4 degrees of the phase margin at ff_hot on the schematic.
+xnull o1 cz VSS sky130_fd_pr__res_high_po_1p41 l=7
 * about 2.9 pF, GBW near gm1/Cc = 50 MHz and a loop crossover near 2.5 MHz
 * four 19 x 19 um units of about 0.74 pF, since the kit's generator draws at most 30 x 30 um
 xmiller1 cz OUT sky130_fd_pr__cap_mim_m3_1 W=19 L=19

@@ -8,7 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 MARGIN_MIN_V = 0.05
-DEVICES = 26
+DEVICES = 30
 CASES = 3
 
 
