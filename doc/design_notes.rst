@@ -597,3 +597,66 @@ Mismatch moves the positional offset through the bias currents
    Lowering it needs a load with far more output resistance, which has no room at ff_hot. A
    folded branch with more current moves less for each percent of tail current, but its load
    then has more conductance and overdrive, which takes back most of the gain.
+
+The divider stood still on the netlist without wiring
+   Every chopped run on the schematic at tt without mismatch read a ripple of 0.02 mV: LOAD1_N
+   never left phase 1, and the residual was the unchopped offset. The divider's master took
+   state_n. At CLK's rising edge clock_n falls one inverter before clock rises, and for that
+   inverter's delay the slave and the master both see through their PMOS. The new state went
+   through the slave, its NOR and the inverter to state_n and back into the master before it
+   closed, so the flip-flop undid its own toggle. On the extracted block the wiring on state_n
+   slowed that path enough, and mismatch samples mostly escaped it too, so CI never saw it. The
+   master now takes state_late_n, the state three inverters later, two of them the L = 2 um delay,
+   and the schematic toggles every 0.5 us at tt, ss_cold and ff_hot. The block grew by one routing
+   track, 0.6 um, and the macro lifts it by as much. Until then the residuals on the schematic at
+   tt were those of a circuit held in phase 1, which the first figures of the cascoded load below
+   were too.
+
+The cascoded load
+   The load is now two lvt mirror devices of 96/4 on dg, CH3 at 12 um between their drains la, lb
+   and the sources co1, cdg of two pfet_01v8 cascodes of 480/1, whose drains are o1 and dg. The
+   cascodes' gate line vbp comes from a 10 uA copy of the NMOS bias line through a replica of half
+   a cascode over a pfet_01v8 of 7.5/2 held in triode, as the NMOS cascode bias is built, so the
+   mirror sits 84 mV, 93 mV and 95 mV over its VDsat at ss_cold, tt and ff_hot (VSD of 0.21 V,
+   0.27 V and 0.33 V). The cascodes divide o1 - dg (-58 mV at tt, since the mirror at W/L of 24
+   runs lower in VSG than the output PMOS) by their intrinsic gain, 260 at tt and 130 at ff_hot,
+   so the mirror drains that feed o1 and dg sit 0.18 mV apart at tt. We shifted single gates by
+   2 mV at tt to weigh what is left unchopped: the load cascodes move the residual by 5.7 uV a mV,
+   the folding cascodes by 4.9 uV a mV, and the chopped offset leaks about 0.07 uV for each mV of
+   ripple at OUT.
+
+   The plan took the mirror's drain conductance as 1 uS. The kit's lvt device at L = 4 um to 5 um
+   and 20 uA reads 23 uS, 4.4 uS and 1.4 uS at 0, 0.1 V and 0.2 V over its VDsat (80/5, tt, a
+   hand deck), and the headroom at ff_hot leaves it about 0.1 V, so it is 6 uS and the cascodes'
+   threshold difference counts about six times what the plan gave it. The kit's mismatch term
+   is 10.9 mV um a device for pfet_01v8_lvt and 5.9 mV um for pfet_01v8, so the cascodes are
+   pfet_01v8, whose higher threshold only lowers vbp, at 480 um2 each for 0.38 mV sigma of
+   difference, 2.2 uV of residual. We made these attempts, each on the schematic with the
+   divider mended, nominal residual at tt, ss_cold and ff_hot, then the three mismatch samples
+   at tt.
+
+   1. lvt cascodes of 240/1 and lvt triode bias, the plan's devices: 0.79 uV, 3.21 uV and
+      -2.97 uV, samples 7.85 uV, 13.21 uV and -0.54 uV. The triode device was first 1/4, which
+      dropped 0.86 V at tt and left the cascodes in triode, and then 6.4/2. The crossing fs,
+      1.71 V and 85 C, left the o1 cascode 12.7 mV over VDsat with OUT at 0.5 V.
+   2. pfet_01v8 cascodes, replica and triode at the same sizes: 0.23 uV, 0.91 uV and -1.36 uV,
+      samples -1.28 uV, -2.19 uV and 8.84 uV, but the regular-threshold triode dropped less and
+      left the mirror 41 mV over VDsat at tt and 7 mV at the crossing fs.
+   3. A wider mirror for a lower VDsat, with CH3 at 12 um: 120/5 held every margin above 62 mV
+      but read 56.6 degrees of phase margin at ff_hot, and 58.0 degrees with the nulling resistor
+      at 1.9 kOhm, since the larger gate moved the pole at dg toward the crossover. 96/4, the same
+      W/L at 384 um2, read 61.7 degrees with that resistor, and 2.43 uV, 2.61 uV and 4.10 uV,
+      samples 2.22 uV, -0.20 uV and 10.93 uV.
+   4. Cascodes of 480/1 and a triode of 7.5/2 for the fs crossing: 2.23 uV, 2.19 uV and
+      3.63 uV, samples 1.51 uV, -0.21 uV and 9.07 uV. Sample 3's thresholds, put on the nominal
+      circuit one group at a time, moved the residual by 1.8 uV through CH2's four switches,
+      0.9 uV through the folding cascodes, 0.6 uV through the load cascodes and -0.1 uV
+      through CH3.
+   5. CH2 at 4 um, half the on-resistance and its spread: 2.24 uV, 2.39 uV and 3.65 uV, samples
+      1.93 uV, 1.10 uV and 7.09 uV. CH2 at 8 um read 6.99 uV for sample 3, and folding cascodes
+      of 80/5 no better with 1.3 degrees less phase margin, so neither was kept.
+
+   The fifth is the design. On the schematic it holds every device 84 mV over VDsat at the
+   three corners and 68 mV at the crossing fs, reads 61.3 degrees of phase margin at ff_hot
+   (53.6 degrees with 22 pF) against 60.7 degrees with the stacked load, 18.6 nV/rtHz at 10 kHz with CHOP low
+   as before, and 0.33 uA disabled at ff_hot.
