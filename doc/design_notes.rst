@@ -659,4 +659,6 @@ The cascoded load
    The fifth is the design. On the schematic it holds every device 84 mV over VDsat at the
    three corners and 68 mV at the crossing fs, reads 61.3 degrees of phase margin at ff_hot
    (53.6 degrees with 22 pF) against 60.7 degrees with the stacked load, 18.6 nV/rtHz at 10 kHz with CHOP low
-   as before, and 0.33 uA disabled at ff_hot.
+   as before, and 0.33 uA disabled at ff_hot. At the ten crossings of the specification's ranges
+   (crossings/corners.toml) the headroom bench holds every device at least 57 mV over VDsat, the
+   least at fs, 1.71 V and -40 C (the mirror) and fs, 1.71 V and 85 C (the dg cascode, 68 mV).

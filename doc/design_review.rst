@@ -340,3 +340,97 @@ are covered only by what the plan holds for it, and signoff/pending lists them.
      - chop_residual and chop_residual_mismatch; the planted fault ch3_static, aimed at
        chop_residual_mismatch. Both rows miss today and stand on the pending list with the
        fault, which reads about 150 uV against about 10 uV without it.
+
+The built chopper, and the plan for the cascoded load and the ripple loop
+--------------------------------------------------------------------------
+
+Once the choppers and their clock had landed, one reader took the built stage (the netlists,
+the design notes' attempts at the residual, a CI run with its run folders and hand decks on its
+extracted blocks) and then the changed plan, by hand calculation only. The plan carries every
+fix below. This section names what covers each finding today. The ripple reduction loop is not
+built yet, so six of them are covered only by what the plan holds for it, and signoff/pending
+lists the loop and the chopped start-up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - A ripple loop of 10 kHz cannot settle in 50 us, and an integrator that takes its charge on
+       the edges runs at half speed at CLK = 1 MHz, where it needs 99 us.
+     - serious
+     - Settling within 100 us from EN rising, the loop sized at CLK = 1 MHz for a time constant
+       of at most 23.7 us.
+     - Not built yet: the ripple loop and its rows are on the pending list.
+   * - 28
+     - Without mismatch the chopped offset is near zero, so the ripple and toggle rows would
+       pass with the loop broken.
+     - serious
+     - chop_ripple, chop_ripple_settle and chop_toggle run with fixed-seed mismatch at every
+       corner.
+     - Not built yet: those rows come with the ripple loop.
+   * - 29
+     - Three copies of the circuit for 1.2 ms at a 2 MHz clock do not fit CI; chopped, the 50
+       start-up samples would take about 13 CPU-hours.
+     - serious
+     - In CI only the 10 us ramp and the supply step run chopped; the 1 ms ramp and the mismatch
+       start-ups stay CHOP low in CI and run chopped as a recorded make target.
+     - The start-up deck now runs each ramp as its own transient of one copy of the circuit
+       (Design notes, CI's CPU time). The chopped start-up is on the pending list and comes
+       with the ripple loop, which must start from zero correction.
+   * - 30
+     - A square wave that decays as the loop settles biases each whole-period mean by
+       A T / (4 tau), 4.8 uV of P - N for the worst sample.
+     - serious
+     - The residual and offset rows average over N + 1/2 periods with half-weighted ends.
+     - Not built yet: without the loop nothing decays inside the window, and the averaging
+       comes with the loop.
+   * - 31
+     - A mirror that tracks the output PMOS runs near 0.2 V of VDsat at ff_hot, so the first
+       window of 0.15 V to 0.25 V of VSD had no margin; the unchopped cascodes' threshold
+       difference moves the residual undivided.
+     - serious
+     - Mirror VSD near 0.3 V at ff_hot from a triode-referenced cascode bias fed from the
+       reference, and cascodes sized for their threshold difference, with a line in the
+       residual's budget.
+     - The headroom bench at every corner (tests/test_headroom.py) and at the ten crossings,
+       by hand on the schematic, at least 57 mV; the mirror's VSD is 0.33 V at ff_hot.
+       chop_residual at every corner and chop_residual_mismatch. The mirror's drain conductance
+       is 6 uS rather than 1 uS, so the cascodes are pfet_01v8 of 480/1 (Design notes, The
+       cascoded load).
+   * - 32
+     - In the startup bench EN and CHOP rise with VDD, so a hold switch driven by EN and CHOP
+       alone never holds the integrator at power-up.
+     - minor
+     - The integrator is held at zero also while the reference is not running.
+     - Not built yet: comes with the ripple loop and the chopped start-up row.
+   * - 33
+     - A 0.4 V step at OUT leaves about 13 mV of ripple for some 30 us that no row sees.
+     - minor
+     - The transfer bench prints the ripple over the last periods of each step, and the
+       datasheet states it.
+     - Not built yet: without the loop there is no such ripple; it comes with the loop.
+   * - 34
+     - The residual's edge terms double at CLK = 4 MHz: 10.6 uV at tt against 7.6 uV at 2 MHz.
+     - minor
+     - The limit holds at 2 MHz; the chop bench also prints the 4 MHz figure and the datasheet
+       states it.
+     - The chop bench's second run at CLK = 4 MHz in the runs of chop_residual at every corner
+       (residual_second_uv), in the README and the datasheet.
+   * - 35
+     - An integration window right after each edge integrates the loop's own settling with the
+       wrong sign and runs the correction to full scale.
+     - minor
+     - The integrator takes the ripple at the end of each half period.
+     - Not built yet: comes with the ripple loop and chop_ripple.
+   * - 36
+     - CI took 241 CPU-minutes, about 2 hours on 2 cores, before the ripple loop adds its rows.
+     - serious
+     - CI's CPU within 120 CPU-minutes before the ripple loop and 150 with it, printed at the end
+       of every CI run, each bench's share in the design notes.
+     - .ci/run's own CPU figure at its end, and the table in the design notes (CI's CPU time).
