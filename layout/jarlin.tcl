@@ -44,12 +44,12 @@ load jarlin -silent
 # Placement. The network and the clock are flipped upside down, so a leaf point x y lands on
 # rnet_x + x, rnet_y - y, and the reference mirrored, so x y lands on ref_x - x, ref_y + y.
 set rnet_x 2.0
-set rnet_y 203.735
+set rnet_y 222.625
 set ref_x 188.0
-set ref_y 150.135
+set ref_y 169.025
 set clk_x 189.65
-set clk_y 176.65
-set top 217.635
+set clk_y 195.54
+set top 236.525
 place jarlin_amp xamp 0 0 0
 place jarlin_rnet xrnet v $rnet_x $rnet_y
 place jarlin_ref xref h $ref_x $ref_y
@@ -64,9 +64,9 @@ proc clk_y {y} {global clk_y; return [expr {$clk_y - $y}]}
 
 # P and N. Both straps span from below the amplifier's INP track to above the network's N track,
 # so that each crosses the same tracks and lands on two of them through its vias.
-set strap_bottom 137.0
+set strap_bottom 155.89
 set strap_top [expr {[rnet_y 47.36] + 0.2}]
-foreach {net x amp_y rnet_track} {P 9.0 137.425 50.76 N 11.5 138.225 48.36} {
+foreach {net x amp_y rnet_track} {P 9.0 156.315 50.76 N 11.5 157.115 48.36} {
     vwire metal3 $x $strap_bottom $strap_top 0.6
     via2 $x $amp_y
     via2 $x [rnet_y $rnet_track] 0.28 1.2
@@ -84,16 +84,16 @@ foreach {net track_x track_y width} {VINN 17.715 -2.0 1.2 VINP 19.605 -4.4 1.2 O
 
 # OUT, IBP and IBN up their trunks into the amplifier's empty corner below the phase buses, and
 # west there: OUT lowest and farthest, IBN on metal4 where it crosses IBP
-set out_corner 130.0
-set ibp_corner 132.0
-set ibn_corner 134.0
+set out_corner 148.89
+set ibp_corner 150.89
+set ibn_corner 152.89
 
 # OUT across the buses on metal4, west under the reference, round the network's right side and
 # down onto its OUT wire
 set out_crossing 137.0
-set out_channel 145.435
+set out_channel 164.325
 set out_column 44.0
-set out_return 216.035
+set out_return 234.925
 vwire metal3 224.22 94.0 [expr {$out_corner + 0.25}] 0.5
 via3 224.22 $out_corner
 hwire metal4 $out_corner [expr {$out_crossing - 0.5}] 224.47 1.0
@@ -123,9 +123,9 @@ via2 $ibn_column [ref_y 15.7]
 # columns of a pair reach the lower bus, so that each crosses its partner's bus once and the
 # two carry the same wire.
 foreach {first second output_x first_y second_y} {
-    PHASE1 PHASE2 21.805 142.36 141.56
-    FOLD1 FOLD2 23.965 140.76 139.96
-    LOAD1_N LOAD2_N 32.605 139.16 138.36
+    PHASE1 PHASE2 21.805 161.25 160.45
+    FOLD1 FOLD2 23.965 159.65 158.85
+    LOAD1_N LOAD2_N 32.605 158.05 157.25
 } {
     foreach x [list [clk_x $output_x] [clk_x [expr {$output_x + 1.08}]]] y [list $first_y $second_y] {
         vwire metal3 $x [expr {$second_y - 0.25}] [clk_y 32.15] 0.5
@@ -144,8 +144,8 @@ foreach {net x leaf_y} [list EN $en_pin 5.09 CHOP [clk_x 3.0] 5.69 CLK [clk_x 5.
 # EN from its pin over the reference and down its EN trunk, across the channel and over the
 # amplifier, east of its input tracks, to the amplifier's EN track
 set en_x [ref_x 100.5]
-set en_over 190.5
-set en_channel 146.135
+set en_over 209.39
+set en_channel 165.025
 set en_column 112.0
 set en_track 83.81
 hwire metal3 $en_over [expr {$en_x - 0.2}] $en_pin 0.4
@@ -158,8 +158,8 @@ via2 74.92 $en_track
 
 # VDD from the top edge down to the amplifier's trunk, where its VDD buses meet, over the clock's
 # right edge and onto its VDD rail. It widens once clear of the amplifier's other trunks.
-rect metal3 233.57 63.3 235.3 141.0
-rect metal3 233.3 141.0 235.8 $top
+rect metal3 233.57 63.3 235.3 159.89
+rect metal3 233.3 159.89 235.8 $top
 via2 234.55 [clk_y 13.875] 1.6 0.6
 pin VDD 234.55 2.5
 
@@ -211,14 +211,14 @@ foreach {bus right count} {0.5 221.0 10 31.22 221.0 10 64.34 117.5 5} {
 
 # VSS strap along the channel into the clock's lower VSS rail, with the network's ring, the
 # reference's bottom rail and the amplifier's ring bridged onto it on metal1
-set vss_channel 144.835
+set vss_channel 163.725
 hwire metal2 $vss_channel [expr {$vss_x - 1.3}] [clk_x 1.0] 1.2
 via2 $vss_x $vss_channel 2.4 0.8
 foreach x {3.0 20.5 38.0} {
-    vwire metal1 $x 143.53 [rnet_y 57.56] 1.0
+    vwire metal1 $x 162.42 [rnet_y 57.56] 1.0
     via1 $x $vss_channel 0.6 0.8
 }
 foreach x {60.0 120.0 180.0} {
-    vwire metal1 $x 143.53 [ref_y 0.5] 1.0
+    vwire metal1 $x 162.42 [ref_y 0.5] 1.0
     via1 $x $vss_channel 0.6 0.8
 }

@@ -287,19 +287,32 @@ proc riser {net x lower upper} {
     lappend busx($upper,$net) $x
 }
 
-# A chopper switch with its finger centred on x, hanging from top, strips down to a channel and
-# gate up to another. The widths are the generator's for the switches' lengths, 0.15 um (NMOS)
-# and 0.35 um (PMOS).
-proc chopper {name type w l nets gate x top strips gates} {
-    set width [expr {[string match pfet* $type] ? 1.29 : 0.73}]
+# A chopper switch centred on x, hanging from top, strips down to a channel and gate up to
+# another. The widths are the generator's for one finger of the switches' lengths, 0.15 um (NMOS)
+# and 0.35 um (PMOS); each further finger adds a pitch.
+proc chopper {name type w l nets gate x top strips gates {nf 1}} {
+    set width [expr {([string match pfet* $type] ? 1.29 : 0.73) + ($nf - 1) * ($l + 0.29)}]
     set offset [expr {[string match pfet* $type] ? 0.31 : 0.13}]
-    set unit [mos $name $type $w $l 1 [expr {$x - $width / 2.0}] [expr {$top - $w - $offset}]]
-    if {abs([lindex [dict get $unit fingers] 0] - $x) > 0.003} {
+    set unit [mos $name $type $w $l $nf [expr {$x - $width / 2.0}] [expr {$top - $w - $offset}]]
+    if {abs(([dict get $unit left] + [dict get $unit right]) / 2.0 - $x) > 0.003} {
         error "$name: generator width changed"
     }
     drops $strips $unit $nets
-    stub $gates $gate $x [expr {[lindex [dict get $unit pad] 0] + 0.3}]
+    set fx [lindex [dict get $unit fingers] 0]
+    stub $gates $gate $fx [expr {[lindex [dict get $unit pad] 0] + 0.3}]
+    if {$nf > 1} {
+        gate_line [list $unit]
+    }
     return $unit
+}
+
+# strip nets of nf fingers with the outer net on both ends
+proc alternate {outer inner nf} {
+    set nets {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend nets [expr {$i % 2 ? $inner : $outer}]
+    }
+    return $nets
 }
 
 set channels [dict create]
@@ -385,11 +398,13 @@ lappend trunky(OUT) $out_y
 # nulling resistor, o1 at the bottom and cz at the top
 set res_x [expr {$mim_x - 6.0}]
 box ${res_x}um [on_grid [expr {$y + 0.5}]]um ${res_x}um [on_grid [expr {$y + 0.5}]]um
-magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 xnull l 4 guard 0
+set res_length 7
+magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 xnull l $res_length guard 0
 lassign [box values] llx lly urx ury
 set res_cx [expr {($llx + $urx) * 0.0025}]
 set res_cy [expr {($lly + $ury) * 0.0025}]
-stub B o1 $res_cx [expr {$res_cy - 3.0}]
+set res_end [expr {$res_length / 2.0 + 1.0}]
+stub B o1 $res_cx [expr {$res_cy - $res_end}]
 
 # Enable buffer and clamps in the free band left of the resistor. The clamps sit on channel B,
 # where their lines run, and the PMOS ones in their own VDD n-well. Their gates and the buffer's
@@ -400,18 +415,26 @@ set buffer_bottom [expr {$clamp_gates + 0.5}]
 set buffer_top [expr {$buffer_bottom + 3.0}]
 set buffer_gates [channel G [expr {$buffer_top + 0.935}] {EN schmitt enable}]
 
-# clamps, xpclampo1 last so that its o1 drain lands next to the resistor's
-logic_row B F [expr {$res_x - 13.0}] [expr {$clamp_top - 2.0}] $clamp_top {
+# Clamps, xpclampo1 last so that its o1 drain lands next to the resistor's and its twin on dg
+# beside it. vbp takes the VSS track east of the macro's last VSS drop at x = 117.1, to which the
+# VSS bus reaches, and rises to channel C west of the resistor.
+dict set channels B vbp [dict get $channels B VSS]
+logic_row B F [expr {$res_x - 16.0}] [expr {$clamp_top - 2.0}] $clamp_top {
     {tap p VSS VSS}
     {xnclampibp nfet_01v8 2 0.15 {IBP VSS} disable}
     {xnclampvbn nfet_01v8 1 0.15 {vbn VSS} disable}
     {tap p VSS}
     {well}
     {tap n VDD VDD}
+    {xpclampvbp pfet_01v8 0.42 0.15 {VDD vbp} enable}
     {xpclampibn pfet_01v8 2 0.15 {IBN VDD} enable}
+    {xpclampdg pfet_01v8 0.42 0.15 {VDD dg} enable}
     {xpclampo1 pfet_01v8 0.42 0.15 {VDD o1} enable}
     {tap n VDD}
 }
+lappend busx(B,VSS) 117.3
+set vbp_x [expr {$res_x - 0.9}]
+lappend busx(B,vbp) $vbp_x
 
 # buffer: Schmitt trigger stacks, then the two inverters
 set buffer_left [expr {[dict get $cascb right] + 3.3}]
@@ -450,19 +473,25 @@ set fold_bottom [expr {$y + 0.5}]
 set fold_top [expr {$fold_bottom + 2.0}]
 set fold_gates [channel J [expr {max($buffer_gates, $fold_top + 0.935)}] {FOLD1 FOLD2}]
 
-# switches 0.73 um wide and 0.4 um apart
+# Each switch is two single 2 um fingers, 0.73 um wide and 0.4 um apart, since one 4 um finger
+# would lift channel J and with it channel C off the macro's VDD drops, and two fingers in one
+# device move its gate contacts up at this length
 set switch_pitch 1.13
 foreach {name nets gate offset} {
-    xch2a2 {fa cb} FOLD2 -1.5
-    xch2a1 {fa ca} FOLD1 -0.5
-    xch2b1 {cb fb} FOLD1 0.5
-    xch2b2 {ca fb} FOLD2 1.5
+    xch2a2_0 {cb fa} FOLD2 -3.5
+    xch2a2_1 {fa cb} FOLD2 -2.5
+    xch2a1_0 {ca fa} FOLD1 -1.5
+    xch2a1_1 {fa ca} FOLD1 -0.5
+    xch2b1_0 {cb fb} FOLD1 0.5
+    xch2b1_1 {fb cb} FOLD1 1.5
+    xch2b2_0 {ca fb} FOLD2 2.5
+    xch2b2_1 {fb ca} FOLD2 3.5
 } {
     chopper $name nfet_01v8 2 0.15 $nets $gate [expr {$centre + $offset * $switch_pitch}] $fold_top H J
 }
 
 # taps 0.8 um clear of the outer switches
-foreach x {-3.15 3.15} {
+foreach x {-5.405 5.405} {
     stub H VSS [tap p [expr {$centre + $x - 0.285}] $fold_bottom $fold_top] $fold_bottom
 }
 riser ca [lindex [dict get $casca strips] 3] B H
@@ -474,7 +503,7 @@ finish H {fa ca cb fb}
 finish B
 
 # cz from the resistor's top contact up to metal4 and across to the top plates
-set cz_y [expr {$res_cy + 3.0}]
+set cz_y [expr {$res_cy + $res_end}]
 via1 $res_cx $cz_y
 via2 $res_cx $cz_y
 via3 $res_cx $cz_y
@@ -482,73 +511,133 @@ rect metal4 [expr {$res_cx - 0.25}] [expr {$cz_y - 0.25}] [expr {$res_cx + 0.25}
 rect metal4 [expr {$res_cx - 0.25}] [expr {$strap_y - 0.25}] [expr {$mim_x + 3 * $mim_pitch + 10.2}] [expr {$strap_y + 0.25}]
 set mim_top [expr {$strap_y + 0.25}]
 
-# Load mirror and second stage in one VDD n-well: the lvt load units interdigitated (A on la,
-# B on lb), CH3, then xout in eight fingers. A load unit is one finger of the upper device
-# (xloada0, xloadb0) over one of the lower (xloada1, xloadb1), so its strips are VDD, the stack's
-# middle and the drain. West of CH3 the loads' drains take the o1 and OUT tracks, and dg runs
-# the whole row.
-set y [channel C [expr {max($mim_top, $fold_gates, $buffer_gates, [lindex [dict get $cascb pad] 1])} + 0.5] {VDD o1 dg OUT}]
-dict set channels C lb [dict get $channels C o1]
-dict set channels C la [dict get $channels C OUT]
+# Load cascodes and second stage in one VDD n-well. The cascodes are eight units of ten fingers,
+# A xcasco1 (co1 to o1) and B xcascdg (cdg to dg), in ABBA ABBA about one centre, then xout. West
+# of xout the sources take the OUT and vbp tracks, which start east of it.
+set y [channel C [expr {max($mim_top, $fold_gates, $buffer_gates, [lindex [dict get $cascb pad] 1])} + 0.5] {VDD o1 dg OUT vbp}]
+dict set channels C co1 [dict get $channels C OUT]
+dict set channels C cdg [dict get $channels C vbp]
 set bottom [expr {$y + 0.5}]
-set load_top [expr {$bottom + 10.0}]
-set pattern [concat tap A B B A tap A B B A tap A B B A tap A B B A]
-lassign [pmos_row C xload pfet_01v8_lvt 10 2.5 VDD 0.6 $bottom $load_top $pattern {
-    A {{VDD {} la}}
-    B {{VDD {} lb}}
-} 2] cursor loads
-gate_line [units_of $loads]
+set cascode_top [expr {$bottom + 12.0}]
+lassign [pmos_row C xcasc pfet_01v8 12 1 VDD 0.6 $bottom $cascode_top {tap A B tap B A tap A B tap B A tap} [list \
+    A [list [alternate co1 o1 10]] \
+    B [list [alternate cdg dg 10]] \
+] 10] cursor cascodes
+gate_line [units_of $cascodes]
+set cascode_pad [dict get [lindex $cascodes 0 1] pad]
+set cascode_east [lindex [dict get [lindex $cascodes end 1] fingers] end]
 
-# The middle strips join on two metal2 buses over the units rather than in channel C, so that
-# the channel keeps four tracks and the rows above stay put.
-set middle_y [dict create A [expr {$bottom + 5.0}] B [expr {$bottom + 7.0}]]
-foreach item $loads {
-    lassign $item kind unit
-    set x [lindex [dict get $unit strips] 1]
-    via1 $x [dict get $middle_y $kind]
-    lappend middle_x($kind) $x
-}
-foreach kind {A B} {
-    set xs [lsort -real $middle_x($kind)]
-    set middle [dict get $middle_y $kind]
-    rect metal2 [expr {[lindex $xs 0] - 0.2}] [expr {$middle - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$middle + 0.2}]
-}
+set xout [mos xout pfet_01v8_lvt 14 1 8 $cursor [expr {$bottom - 0.31}]]
+drops C $xout {VDD OUT VDD OUT VDD OUT VDD OUT VDD}
+set out_pad [dict get $xout pad]
+gate_line [list $xout]
 
-# gate line west past the first tap and down to dg
-set first [lindex $loads 0 1]
+# Gate line east and down to o1. The tap west of xout is near enough, and without one east of it
+# the phases' risers keep their distance from the Miller capacitor.
+set o1_x [expr {[dict get $xout right] + 0.4}]
+rect metal1 [lindex [dict get $xout fingers] end] [lindex $out_pad 0] [expr {$o1_x + 0.115}] [lindex $out_pad 1]
+stub C o1 $o1_x [lindex $out_pad 0]
+set stage_right [expr {$o1_x + 0.4}]
+rect nwell 0.2 [expr {$bottom - 0.4}] $stage_right [expr {[dict get $xout top] + 0.8}]
+
+# Bias of vbp east of the phases' risers: the replica xpreplica in the cascodes' fingers, its
+# diode on finger 0, and the triode device xptriode, whose gate climbs to the replica's gate line.
+# pcasc joins on a metal2 bus across both.
+set bias_west [expr {$stage_right + 0.9 + 5 * $bus_pitch + 0.9}]
+set cursor [row_tap n C VDD $bias_west $bottom $cascode_top]
+set preplica [mos xpreplica pfet_01v8 12 1 20 $cursor [expr {$bottom - 0.31}]]
+drops C $preplica [alternate {} vbp 20]
+jog $preplica 0 right
+gate_line [list $preplica]
+set cursor [row_tap n C VDD [expr {[dict get $preplica right] + 0.06}] $bottom $cascode_top]
+set ptriode [mos xptriode pfet_01v8 7.5 2 1 $cursor [expr {$bottom - 0.31}]]
+drops C $ptriode {VDD {}}
+set replica_pad [dict get $preplica pad]
+set triode_x [lindex [dict get $ptriode fingers] 0]
+rect metal1 [lindex [dict get $preplica fingers] end] [lindex $replica_pad 0] [expr {$triode_x + 0.115}] [lindex $replica_pad 1]
+rect metal1 [expr {$triode_x - 0.115}] [lindex [dict get $ptriode pad] 0] [expr {$triode_x + 0.115}] [lindex $replica_pad 1]
+set pcasc_y [expr {$bottom + 4.0}]
+set pcasc_x [concat [lmap x [dict get $preplica strips] net [alternate pcasc {} 20] {
+    if {$net eq ""} continue
+    set x
+}] [lindex [dict get $ptriode strips] 1]]
+foreach x $pcasc_x {
+    via1 $x $pcasc_y
+}
+rect metal2 [expr {[lindex $pcasc_x 0] - 0.2}] [expr {$pcasc_y - 0.2}] [expr {[lindex $pcasc_x end] + 0.2}] [expr {$pcasc_y + 0.2}]
+set cursor [row_tap n C VDD [expr {[dict get $ptriode right] + 0.06}] $bottom $cascode_top]
+rect nwell [expr {$bias_west + 0.1}] [expr {$bottom - 0.4}] [expr {$cursor + 0.3}] [expr {$cascode_top + 0.8}]
+
+# vbp from its clamp in channel B up to channel C, between the resistor and the phases' risers
+riser vbp $vbp_x B C
+
+# Load mirror over the cascodes: lvt units of two fingers with their sources outside, A xloada on
+# la and B xloadb on lb, in ABBA ABBA about the cascodes' centre line, and CH3 east of them.
+# Channel N under them carries la, lb, co1 and cdg west and IBP, VSS and vbp east.
+set y [channel N [expr {[lindex $out_pad 1] + 0.5}] {VDD la lb co1 cdg}]
+dict set channels N IBP [dict get $channels N la]
+dict set channels N VSS [dict get $channels N lb]
+dict set channels N vbp [dict get $channels N co1]
+set mirror_bottom [expr {$y + 0.5}]
+set mirror_top [expr {$mirror_bottom + 12.0}]
+lassign [pmos_row N xmirror pfet_01v8_lvt 12 4 VDD 0.6 $mirror_bottom $mirror_top {tap A B tap B A tap A B tap B A tap} {
+    A {{VDD la VDD}}
+    B {{VDD lb VDD}}
+} 2] cursor mirror
+gate_line [units_of $mirror]
+
+# gate line west past the first tap and down to dg in channel C
+set first [lindex $mirror 0 1]
 set pad [dict get $first pad]
 set dg_x 0.4
 rect metal1 [expr {$dg_x - 0.115}] [lindex $pad 0] [lindex [dict get $first fingers] 0] [lindex $pad 1]
 stub C dg $dg_x [lindex $pad 0]
 
-# CH3, the LOAD2_N pair inside the LOAD1_N pair, mirrored with la and lb, o1 and dg exchanged.
-# On their shared tracks lb ends before o1 starts and la before OUT.
-set cursor [row_tap n C VDD $cursor $bottom $load_top]
+# CH3, the LOAD2_N pair inside the LOAD1_N pair, mirrored with la and lb, co1 and cdg exchanged,
+# two fingers each with the mirror's drain in the middle. The cascodes' sources rise to it.
 set ch3_width 6.0
-set load_gates [channel L [expr {$bottom + $ch3_width + 0.935}] {LOAD1_N LOAD2_N}]
+set load_gates [channel L [expr {$mirror_bottom + $ch3_width + 0.935}] {LOAD1_N LOAD2_N}]
+set ch3_west $cursor
 foreach {name nets gate} {
-    xch3b1 {lb dg} LOAD1_N
-    xch3b2 {lb o1} LOAD2_N
-    xch3a2 {dg la} LOAD2_N
-    xch3a1 {o1 la} LOAD1_N
+    xch3b1 {cdg lb cdg} LOAD1_N
+    xch3b2 {co1 lb co1} LOAD2_N
+    xch3a2 {cdg la cdg} LOAD2_N
+    xch3a1 {co1 la co1} LOAD1_N
 } {
-    set unit [chopper $name pfet_01v8_lvt $ch3_width 0.35 $nets $gate [expr {$cursor + 0.645}] [expr {$bottom + $ch3_width}] C L]
+    set unit [chopper $name pfet_01v8_lvt $ch3_width 0.35 $nets $gate [expr {$cursor + 0.965}] [expr {$mirror_bottom + $ch3_width}] N L 2]
     set cursor [expr {[dict get $unit right] + 0.06}]
 }
-set cursor [row_tap n C VDD $cursor $bottom $load_top]
+set ch3_centre [expr {($ch3_west + $cursor) / 2.0}]
+riser co1 [expr {$ch3_centre - 0.6}] C N
+riser cdg [expr {$ch3_centre + 0.6}] C N
+set cursor [row_tap n N VDD $cursor $mirror_bottom $mirror_top]
+rect nwell 0.2 [expr {$mirror_bottom - 0.4}] [expr {$cursor + 0.3}] [expr {$mirror_top + 0.8}]
 
-set xout [mos xout pfet_01v8_lvt 14 1 8 $cursor [expr {$bottom - 0.31}]]
-drops C $xout {VDD OUT VDD OUT VDD OUT VDD OUT VDD}
-set pad [dict get $xout pad]
-gate_line [list $xout]
-to_trunk o1 [lindex [dict get $xout fingers] end] [expr {([lindex $pad 0] + [lindex $pad 1]) / 2.0}]
-set cursor [row_tap n C VDD [dict get $xout right] $bottom $load_top]
-set stage_right [expr {$cursor + 0.3}]
-rect nwell 0.2 [expr {$bottom - 0.4}] $stage_right [expr {[dict get $xout top] + 0.8}]
+# xnbiasvbp over the replica as two single fingers with a tap between them, since one device of
+# two fingers leaves its middle 15.4 um from a tap. Its gate runs west past its tap and down to IBP.
+set cursor $bias_west
+set nbias {}
+foreach nets {{VSS vbp} {vbp VSS}} {
+    set cursor [row_tap p N VSS $cursor $mirror_bottom [expr {$mirror_bottom + 12.5}]]
+    set unit [mos xnbiasvbp[llength $nbias] nfet_01v8 12.5 15 1 $cursor [expr {$mirror_bottom - 0.13}]]
+    drops N $unit $nets
+    lappend nbias $unit
+    set cursor [dict get $unit right]
+}
+row_tap p N VSS $cursor $mirror_bottom [expr {$mirror_bottom + 12.5}]
+set nbias_pad [dict get [lindex $nbias 0] pad]
+gate_line $nbias
+set ibp_x $bias_west
+rect metal1 [expr {$ibp_x - 0.115}] [lindex $nbias_pad 0] [lindex [dict get [lindex $nbias 0] fingers] 0] [lindex $nbias_pad 1]
+stub N IBP $ibp_x [lindex $nbias_pad 0]
+
+# vbp up from the cascodes' and the replica's gate lines
+stub N vbp $cascode_east [lindex $cascode_pad 1]
+stub N vbp [lindex [dict get $preplica fingers] end] [lindex $replica_pad 1]
 finish C
-set y [expr {[lindex $pad 1] + 0.5}]
+finish N {} east
 
-# Cascode bias replica, east of the second stage near the trunks: xncasc is the diode at one
+# Cascode bias replica, east of the vbp bias near the trunks: xncasc is the diode at one
 # cascode's current density, xntriode the triode device under it. Their strips go down to
 # channel M above channel C, and its VSS to the ring's east side.
 set replica_top [expr {[channel M [expr {$bottom - 0.5}] {VSS ncasc vbn}] + 0.5 + 10.0}]
@@ -561,6 +650,7 @@ jog $ncasc 0 right
 drops M $ntriode {ncasc VSS}
 gate_line [list $ncasc $ntriode]
 finish M {ncasc} east
+set y [expr {max([lindex $pad 1], [lindex $nbias_pad 1]) + 0.5}]
 
 # Input pair: 40 single fingers in ABBA order with a dummy at each end (A is xinp on fa, B xinn
 # on fb), in their own n-well on tail. Beside it the PMOS bias family of 10/1 units in a VDD
@@ -699,6 +789,6 @@ foreach net {gp gn} {
 foreach net {ca cb} {
     label_at $net metal2 $centre [dict get $channels H $net]
 }
-foreach net {la lb} {
-    label_at $net metal2 [expr {[lindex $busx(C,$net) 0] + 0.3}] [dict get $channels C $net]
+foreach net {la lb co1 cdg vbp} {
+    label_at $net metal2 [expr {[lindex $busx(N,$net) 0] + 0.3}] [dict get $channels N $net]
 }

@@ -54,7 +54,7 @@ xntriode ncasc vbn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=5 nf=1 ad=0.29 as=0.29 
 
 * load cascode gate bias
 * 10 uA copy of the NMOS bias line
-xnbiasvbp vbp IBP VSS VSS sky130_fd_pr__nfet_01v8 W=25 L=15 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xnbiasvbp vbp IBP VSS VSS sky130_fd_pr__nfet_01v8 W=25 L=15 nf=2 ad=3.625 as=7.25 pd=25.58 ps=51.16
 * replica of one load cascode at half its width for the same current density, so their VSG cancel
 * and the cascodes' sources sit at the triode drop below VDD
 xpreplica vbp vbp pcasc VDD sky130_fd_pr__pfet_01v8 W=240 L=1 nf=20 ad=34.8 as=38.28 pd=245.8 ps=270.4
@@ -98,10 +98,10 @@ xcascb dg vbn cb VSS sky130_fd_pr__nfet_01v8 W=40 L=5 nf=4 ad=5.8 as=8.7 pd=41.1
 * moves the folding nodes by the positions, which the nodes' conductance turns into residual. W of
 * 4 um halves the resistance of 2 um and its threshold spread, and took 2 uV off the worst of the
 * three mismatch samples at tt; 8 um gained 0.1 uV more. The channel charge stays near 6 fC.
-xch2a1 fa FOLD1 ca VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xch2b1 fb FOLD1 cb VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xch2a2 fa FOLD2 cb VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xch2b2 fb FOLD2 ca VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xch2a1 fa FOLD1 ca VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xch2b1 fb FOLD1 cb VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xch2a2 fa FOLD2 cb VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xch2b2 fb FOLD2 ca VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * load mirror
 * lvt, gates on dg, drains chopped by CH3. W/L of 24 keeps its VDsat low enough that the triode bias
@@ -109,8 +109,8 @@ xch2b2 fb FOLD2 ca VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 p
 * much the cascodes' threshold difference moves the residual. L = 4 um keeps the gate area
 * at 384 um2, as the flicker budget asks, and the pole at dg where the phase margin at ff_hot wants
 * it: at 120/5 the margin fell by 3.7 degrees on the schematic.
-xloada la dg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=96 L=4 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1
-xloadb lb dg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=96 L=4 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1
+xloada la dg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=96 L=4 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
+xloadb lb dg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=96 L=4 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
 
 * CH3, load chopper on its own phase pair with a one-gate break, low when on
 * Between the mirror drains and the cascodes' sources, out of o1's swing, so its resistance no
