@@ -597,3 +597,38 @@ Mismatch moves the positional offset through the bias currents
    Lowering it needs a load with far more output resistance, which has no room at ff_hot. A
    folded branch with more current moves less for each percent of tail current, but its load
    then has more conductance and overdrive, which takes back most of the gain.
+
+The cascoded load did not fit the amplifier's outline
+   The old load row held 800 um2 of gate, and the cascoded load needs about 2,400 um2: the
+   mirror, the two cascodes of 480/1 in 12 um fingers, their replica and the 25/15 bias device
+   of vbp. The free corners east of the second stage and over the PMOS bias row take no 12 um
+   finger with its channel, and the NMOS rows have no spare unit, so the amplifier grew by one
+   row, 18.89 um, and the macro lifts the network, the reference and the clock, and every wire
+   above the amplifier, by as much. The cascodes now take the old load row over channel C, in
+   eight units of ten fingers in ABBA ABBA, with xout east of them and the replica and triode
+   device of vbp east of the phases' risers in the cascodes' finger. The lvt mirror sits in the
+   new row above, in eight units of two fingers in ABBA ABBA, with CH3 beside it wired as before
+   and the cascodes' sources rising to it on two metal3 risers side by side. xnbiasvbp sits over
+   the replica as two single fingers with a tap between them, since one device of two fingers
+   left its middle 15.4 um from a tap (LU.2). The mirror went to nf=8, so that its 12 um
+   fingers match the row's height. CH2 at 4 um became two single 2 um fingers a switch: one
+   4 um finger lifted channel J and with it channel C off the macro's VDD drops at y = 92.09,
+   and two fingers in one device move the generator's gate contacts up at L = 0.15 um. With
+   the second stage's east tap the phases' risers came within 1.2 um of the Miller capacitor
+   (capm.11, capm.2b), and that tap went, since the one west of xout is 11 um away. On the
+   extracted blocks (``signoff sim signoff/jarlin.toml chop``) the residual reads as below,
+   with the mismatch samples at tt at -1.14 uV, 1.42 uV and -0.89 uV, against 1.93, 1.10 and
+   7.09 uV on the schematic.
+
+   ==========  ===========  ==================  ========  ================  ====================
+   Corner      Residual     Residual at 4 MHz   o1 - dg   Mirror drains     Samples at the corner
+   ==========  ===========  ==================  ========  ================  ====================
+   tt          3.08 uV      4.25 uV             -58.0 mV  -0.18 mV          -1.14, 1.42, -0.89 uV
+   ss_cold     2.32 uV      2.97 uV             -59.0 mV  -0.12 mV          -2.90, 1.95, -0.71 uV
+   ff_hot      4.67 uV      6.04 uV             -53.3 mV  -0.40 mV          1.02, 2.66, 3.24 uV
+   ==========  ===========  ==================  ========  ================  ====================
+
+   The same ff_hot run read the chopped supply current at 527.9 uA against the supply_chop
+   row's 450 uA. The loop bench at ff_hot reads a phase margin of 59.4 degrees, and 52.0
+   degrees with 22 pF, against 61.3 and 53.6 degrees on the schematic. With CH3 left static
+   (the fault ch3_static) the first mismatch sample at tt reads -84.5 uV, extracted.

@@ -572,7 +572,7 @@ rect nwell [expr {$bias_west + 0.1}] [expr {$bottom - 0.4}] [expr {$cursor + 0.3
 riser vbp $vbp_x B C
 
 # Load mirror over the cascodes: lvt units of two fingers with their sources outside, A xloada on
-# la and B xloadb on lb, in ABBA ABBA about the cascodes' centre line, and CH3 east of them.
+# la and B xloadb on lb, in ABBA ABBA about one centre, and CH3 east of them.
 # Channel N under them carries la, lb, co1 and cdg west and IBP, VSS and vbp east.
 set y [channel N [expr {[lindex $out_pad 1] + 0.5}] {VDD la lb co1 cdg}]
 dict set channels N IBP [dict get $channels N la]
