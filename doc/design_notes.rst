@@ -598,7 +598,6 @@ Mismatch moves the positional offset through the bias currents
    folded branch with more current moves less for each percent of tail current, but its load
    then has more conductance and overdrive, which takes back most of the gain.
 
-<<<<<<< HEAD
 The divider stood still on the netlist without wiring
    Every chopped run on the schematic at tt without mismatch read a ripple of 0.02 mV: LOAD1_N
    never left phase 1, and the residual was the unchopped offset. The divider's master took
@@ -659,11 +658,11 @@ The cascoded load
 
    The fifth is the design. On the schematic it holds every device 84 mV over VDsat at the
    three corners and 68 mV at the crossing fs, reads 61.3 degrees of phase margin at ff_hot
-   (53.6 degrees with 22 pF) against 60.7 degrees with the stacked load, 18.6 nV/rtHz at 10 kHz with CHOP low
-   as before, and 0.33 uA disabled at ff_hot. At the ten crossings of the specification's ranges
+   (53.6 degrees with 22 pF) against 60.7 degrees with the stacked load, 18.6 nV/rtHz at
+   10 kHz with CHOP low as before, and 0.33 uA disabled at ff_hot. At the ten crossings of the specification's ranges
    (crossings/corners.toml) the headroom bench holds every device at least 57 mV over VDsat, the
    least at fs, 1.71 V and -40 C (the mirror) and fs, 1.71 V and 85 C (the dg cascode, 68 mV).
-=======
+
 The cascoded load did not fit the amplifier's outline
    The old load row held 800 um2 of gate, and the cascoded load needs about 2,400 um2: the
    mirror, the two cascodes of 480/1 in 12 um fingers, their replica and the 25/15 bias device
@@ -683,8 +682,8 @@ The cascoded load did not fit the amplifier's outline
    the second stage's east tap the phases' risers came within 1.2 um of the Miller capacitor
    (capm.11, capm.2b), and that tap went, since the one west of xout is 11 um away. On the
    extracted blocks (``signoff sim signoff/jarlin.toml chop``) the residual reads as below,
-   with the mismatch samples at tt at -1.14 uV, 1.42 uV and -0.89 uV, against 1.93, 1.10 and
-   7.09 uV on the schematic.
+   with the mismatch samples at tt at -1.14 uV, 1.42 uV and -0.89 uV. The extraction numbers the
+   devices anew, so its samples draw other parts than the schematic's (1.93, 1.10 and 7.09 uV).
 
    ==========  ===========  ==================  ========  ================  ====================
    Corner      Residual     Residual at 4 MHz   o1 - dg   Mirror drains     Samples at the corner
@@ -694,8 +693,6 @@ The cascoded load did not fit the amplifier's outline
    ff_hot      4.67 uV      6.04 uV             -53.3 mV  -0.40 mV          1.02, 2.66, 3.24 uV
    ==========  ===========  ==================  ========  ================  ====================
 
-   The same ff_hot run read the chopped supply current at 527.9 uA against the supply_chop
-   row's 450 uA. The loop bench at ff_hot reads a phase margin of 59.4 degrees, and 52.0
+   The loop bench at ff_hot reads a phase margin of 59.4 degrees, and 52.0
    degrees with 22 pF, against 61.3 and 53.6 degrees on the schematic. With CH3 left static
    (the fault ch3_static) the first mismatch sample at tt reads -84.5 uV, extracted.
->>>>>>> load-layout
