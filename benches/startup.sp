@@ -1,19 +1,16 @@
 * Jarlin startup bench: three supply ramps from all nodes at zero, VREF present
 .include ../spice/jarlin.spice
 
-* one rig for each ramp, with EN rising with its supply
+* one rig, with EN rising with its supply, run once for each ramp, so that a mismatch sample is one
+* part that sees all three
 .include rig.inc
 
 vrefsrc vref_src 0 {vref}
 
-* ramp of 10 us, ramp of 1 ms, supply present at t = 0 (100 ns edge)
-.param tfast=10u tslow=1m tstep=100n
-vramp1 vdd1 0 pwl(0 0 {tfast} {vdd})
-vramp2 vdd2 0 pwl(0 0 {tslow} {vdd})
-vramp3 vdd3 0 pwl(0 0 {tstep} {vdd})
-xrig1 vdd1 vdd1 0 out1 vref_src core1 startup1 rig
-xrig2 vdd2 vdd2 0 out2 vref_src core2 startup2 rig
-xrig3 vdd3 vdd3 0 out3 vref_src core3 startup3 rig
+* ramp of 10 us, then of 1 ms, then supply present at t = 0 (100 ns edge)
+.param tramp=10u
+vramp vdd 0 pwl(0 0 {tramp} {vdd})
+xrig vdd vdd 0 out vref_src core startup rig
 
 * Gear integration, because under the trapezoidal rule the start-up current read 35 nA to 55 nA
 * of ringing until the next breakpoint, which held the 1% criterion long after the core had settled.
@@ -22,30 +19,26 @@ xrig3 vdd3 vdd3 0 out3 vref_src core3 startup3 rig
 * KLU, which gave the same waveforms as the default solver within 1 uV at less than half the CPU time
 .options klu
 
+* Each ramp runs 100 us past its end on a 0.1 us grid. The 1 ms ramp takes steps of up to 0.5 us,
+* so that its figure, counted from the ramp's end, stays within 0.5 us at a fifth of the time.
 .control
-tran 0.1u 1.2m uic
+set ramps = ( 10u 1m 100n )
+set lengths = ( 110u 1.1m 100.1u )
+set steps = ( 0.1u 0.5u 0.1u )
 set wr_singlescale
 set wr_vecnames
-linearize v(out1) v(out2) v(out3) v(vref_src) v(core1) v(core2) v(core3) v(startup1) v(startup2) v(startup3)
-let vref = v(vref_src)
-let vd = 0*vref + 20m
-
-let out = v(out1)
-let i_core_ua = v(core1)
-let i_startup_ua = v(startup1)
-let ramp_end = 0*vref + 10u
-wrdata startup_1.txt out vref vd i_startup_ua i_core_ua ramp_end
-
-let out = v(out2)
-let i_core_ua = v(core2)
-let i_startup_ua = v(startup2)
-let ramp_end = 0*vref + 1m
-wrdata startup_2.txt out vref vd i_startup_ua i_core_ua ramp_end
-
-let out = v(out3)
-let i_core_ua = v(core3)
-let i_startup_ua = v(startup3)
-let ramp_end = 0*vref + 100n
-wrdata startup_3.txt out vref vd i_startup_ua i_core_ua ramp_end
+foreach case 1 2 3
+  alterparam tramp = $ramps[$case]
+  reset
+  tran 0.1u $lengths[$case] 0 $steps[$case] uic
+  linearize v(out) v(vref_src) v(core) v(startup)
+  let vref = v(vref_src)
+  let vd = 0*vref + 20m
+  let out = v(out)
+  let i_core_ua = v(core)
+  let i_startup_ua = v(startup)
+  let ramp_end = 0*vref + $ramps[$case]
+  wrdata startup_{$case}.txt out vref vd i_startup_ua i_core_ua ramp_end
+end
 .endc
 .end
