@@ -11,6 +11,8 @@ vsupply vdd 0 {vdd}
 vcm cm 0 42.5m
 vdiff vd 0 0
 
+.options klu
+
 * A 1 ns step: P - N over whole periods moved by 0.2 uV at 2 ns and by 0.03 uV at 0.5 ns.
 .control
 let tstop = 4u + periods*1u

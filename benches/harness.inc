@@ -7,12 +7,13 @@ ren vdd en 1k
 
 * CHOP and CLK at VSS through 1 kOhm. A row with chop = 1 raises CHOP at 100 ns and runs CLK at
 * fclk, starting low, with 10 ns edges. CHOP starts low so that the operating point finds the
-* divider held in phase 1 rather than balanced between its two states.
+* divider held in phase 1 rather than balanced between its two states. With chop = 0 the clock's
+* first edge comes after 1 s, beyond every run, since its edges would still cut the time steps.
 .param chop=0 fclk=2meg
 vchop_shape chop_shape 0 pwl(0 0 100n 0 110n 1)
 bchop chop_src 0 v = {chop}*v(vdd)*v(chop_shape)
 rchop chop_src chop 1k
-vclock clock 0 pulse(0 1 {0.5/fclk} 10n 10n {0.5/fclk-10n} {1/fclk})
+vclock clock 0 pulse(0 1 {0.5/fclk+(1-chop)} 10n 10n {0.5/fclk-10n} {1/fclk})
 bclk clk_src 0 v = {chop}*v(vdd)*v(clock)
 rclk clk_src clk 1k
 

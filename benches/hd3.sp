@@ -6,9 +6,12 @@ vsupply vdd 0 {vdd}
 vcm cm 0 42.5m
 vdiff vd 0 sin(0 20m 50k)
 
-* A fixed 10 ns step and reltol 1e-5, which read HD3 within 0.01 dB of 1e-6 with CHOP low and high
-* in half the time of 1e-6 with CHOP high.
-.options reltol=1e-5
+* A fixed 10 ns step and reltol 1e-4. With CHOP high the clock's edges set the steps, and 1e-4
+* halves their count against 1e-5 for a change in HD3 of 0.05 dB at tt.
+.options reltol=1e-4
+
+* KLU, which took a quarter less time than the default solver for the same steps
+.options klu
 
 .control
 tran 10n 120u 0 10n

@@ -20,6 +20,9 @@ vdiff vd 0 pwl(0 -20m
 + {t0+7*step} 0 {t0+7*step+edge} 10m
 + {t0+8*step} 10m {t0+8*step+edge} 20m)
 
+* KLU, which took a fifth less time than the default solver with CHOP high
+.options klu
+
 .control
 tran 0.1u 290u
 meas tran iref_ua find v(iref_probe) at=89u
