@@ -597,3 +597,133 @@ Mismatch moves the positional offset through the bias currents
    Lowering it needs a load with far more output resistance, which has no room at ff_hot. A
    folded branch with more current moves less for each percent of tail current, but its load
    then has more conductance and overdrive, which takes back most of the gain.
+
+CI's CPU time
+~~~~~~~~~~~~~
+
+CI's whole CPU time, user and system of .ci/run and its children, must stay within 120
+CPU-minutes (Jarlin architecture, section The chopped input stage, Budgets), and .ci/run prints it
+at its end, failing or not. CI on a clean clone of commit 602e0d9 took 241 CPU-minutes, and its
+run folders put 98 of them in the 50 start-up samples. We timed one run of each changed bench at
+the corner named with ``signoff sim`` on the extracted blocks, before on commit 602e0d9 and after
+on the changed decks, as user plus system time of the whole command. This machine was shared
+with other jobs, so a run took about 1.4 times its CPU time in that CI run (162 s against 118 s
+for a start-up sample), and we compare the two decks measured alike. Hand runs are copies of a
+run folder with one deck line changed, timed by ngspice's ``rusage``.
+
+The start-up deck runs one rig for each ramp
+   The deck held three rigs, one for each ramp, in one 1.2 ms transient at a 0.1 us step, so the
+   1 ms ramp ran at the fast ramps' step and each rig was evaluated at the others' steps. Now one
+   rig runs three times with ``alterparam`` and ``reset``: the 10 us ramp for 110 us, the 1 ms
+   ramp for 1.1 ms with steps of up to 0.5 us, and the supply present at t = 0 for 100.1 us, each
+   linearized on a 0.1 us grid into the same three files as before.
+
+   ==========================  ========================  ========================  ==========
+   Settling, us                10 us ramp                1 ms ramp                 step
+   ==========================  ========================  ========================  ==========
+   startup, tt, before         0.8                       0                         3.7
+   startup, tt, after          1.0                       0                         3.7
+   startup, ss_cold, before    2.4                       0                         4.3
+   startup, ss_cold, after     2.4                       0                         4.3
+   sample 1 at tt, before      1.1                       0                         3.7
+   sample 1 at tt, after       1.1                       0                         3.8
+   ==========================  ========================  ========================  ==========
+
+   One run took 180.1 s before and 18.0 s after at tt, 172.2 s and 19.3 s at ss_cold, and two
+   samples at tt 324.5 s and 30.5 s. All 50 samples at tt took 455.5 s and read 3.7 us to 3.9 us.
+   After the 10 us ramp OUT rings by 170 mV for half a microsecond, and the 0.1 us grid catches
+   the ringing's last point outside 5 mV at 10.8 us in one deck and at 11.0 us in the other
+   (4.9 mV and 5.8 mV from the target at 11.0 us), which is the 0.2 us at tt. The 1 ms ramp has
+   OUT within 5 mV from 772 us at tt, before the ramp ends, and reads 0 whatever its step. In a
+   hand run at tt its transient took 17.7 s at 0.1 us steps, 3.9 s at 0.5 us and 3.2 s at 1 us;
+   the ramp's end is a breakpoint, so the steps restart small there, and 0.5 us bounds the
+   figure's resolution while OUT moves too little to cut them.
+
+   The old deck's three rigs drew their mismatch apart, so a sample put three parts through one
+   ramp each. Now a sample is one part through all three ramps: its final OUT is the same within
+   1 uV after each, and its first ramp's part is the old first rig's (1.2962344 V at sample 1).
+   Each ramp still sees 50 parts.
+
+The harness holds the clock still with CHOP low
+   The clock source ran with CHOP low too, with only its output multiplied by zero, and its
+   edges, four each 0.5 us, cut the time steps of every deck that includes the harness. It now
+   starts after 1 s, beyond every run, when chop = 0. In hand runs at tt the transfer deck with
+   CHOP low went from 14,872 points and 39.7 s to 3,001 points and 8.3 s with its error at
+   0.883339 mV both ways, and hd3 with CHOP low from 14,888 to 12,014 points.
+
+The idle deck runs 60 us
+   The offset and supply benches read OUT and the supply current at the end of a 150 us run,
+   while the supply current settles within 1 nA of its end by 17 us at tt in both samples that
+   we read. At 60 us, with the still clock, sample 1 at tt reads -0.17838 mV against -0.17837 mV,
+   sample 2 -0.46307 mV against -0.46306 mV, and the supply current at tt 398.162 uA against
+   398.164 uA. Two samples took 53.3 s before and 14.3 s after, the supply run 29.2 s and
+   12.2 s. KLU made this deck slower: 4.9 s to 6.7 s against 3.2 s to 3.8 s for sample 1 in hand
+   runs, as it did the transfer deck with CHOP low (20.8 s against 8.3 s, with four times the
+   Newton iterations for the same points), so the idle deck keeps the default solver.
+
+KLU in the transfer, hd3 and chop decks
+   With CHOP high each of these runs takes its steps from the clock's edges, and KLU took a fifth
+   to a third less time for the same points and iterations. In hand runs at tt the transfer deck
+   with CHOP high took 185.5 s against 235.3 s, its error 1.6086 mV against 1.5667 mV, and the
+   hd3 deck with CHOP high 368.9 s against 492.6 s, reading -86.8127 dBc against -86.7525 dBc.
+   The chop bench at tt took 63.9 s against 92.8 s, its residual 7.62472 uV against 7.62466 uV.
+   The transfer deck with CHOP low loses 12 s to KLU and its chopped run saves 50 s, so the
+   deck takes KLU for both.
+
+The hd3 deck at reltol 1e-4
+   With CHOP high at reltol 1e-5 the clock's edges gave 131,933 points in the 120 us; at 1e-4,
+   with KLU, 65,614 points and 228.1 s in a hand run at tt. Its 10 ns step stays.
+
+   ==================  ==============  ==============  ==============  ==============
+   HD3, dBc            tt, CHOP low    tt, CHOP high   ff_hot, low     ff_hot, high
+   ==================  ==============  ==============  ==============  ==============
+   before              -87.341         -86.753         -90.831         -90.018
+   after               -87.346         -86.699         -90.838         -90.046
+   ==================  ==============  ==============  ==============  ==============
+
+   Both runs of the hd3 bench took 665.0 s before and 241.7 s after at tt, and 539.9 s and
+   226.3 s at ff_hot. The model bench reads the same deck with CHOP low: its transistor HD3 at tt
+   is -87.346 dBc and its hd3_error_db 0.300 dB, and it took 137.8 s at tt.
+
+Each bench's share
+   The runs that CI makes, from every row's corners, samples and ``at`` values, each planted fault
+   at every corner of its row, and ``make test``. The CPU-minutes before for the first seven lines
+   come from the run folders of the CI run on commit 602e0d9; the others, and every figure
+   after, are the measured runs above and below scaled by 118/162 to that run's speed and by
+   the count of runs. The table holds the whole circuit's configuration; its faults are on their
+   own line.
+
+   ======================  =============================  ==============  ==========  ==========
+   Bench                   Runs in CI                     One run at tt,  CPU-min,    CPU-min,
+                                                          s, before and   before      after
+                                                          after
+   ======================  =============================  ==============  ==========  ==========
+   startup_mismatch        50 samples                     162, 9.1        98          5.5
+   hd3                     3 corners, CHOP low and high   665, 242 (two)  27          10.5
+   chop_mismatch           20 samples                     as chop         18          12.4
+   enable_mismatch         50 samples                     unchanged       16          16
+   offset                  50 samples                     26, 6.6         16          4.3
+   transfer                3 corners, CHOP low and high   302, 219 (two)  13          9.4
+   planted faults          startup, wakeup, gain and      as their        13          5.8
+                           model rows at 3 corners,       benches
+                           ch3_static's 3 samples
+   startup                 3 corners                      180, 18         6.4         0.7
+   chop                    3 corners and 3 samples        92.8, 63.9      6.7         4.6
+   model                   3 corners                      151, 138        5.5         5.0
+   ac                      3 corners and 50 samples       7               4.5         4.5
+   toggle                  3 corners                      113             4.1         4.1
+   cmrr                    50 samples                     5.5             3.3         3.3
+   enable                  3 corners                      24              0.9         0.9
+   loop, psrr, noise,      6, 3, 1 and 1                  5, 9, 9, 29     1.1         0.9
+   supply                                                 and 12
+   the rest                make layout, make test, the                    7.4         7.4
+                           block configurations, LVS
+   total                                                                  241         95.4
+   ======================  =============================  ==============  ==========  ==========
+
+   The rest is what the CI run left over the lines above, taken as unchanged. The model's time
+   before is its time after with the hd3 run's 13 s added, and the start-up fault's three runs
+   are taken at a healthy run's time. So CI should land near 95
+   CPU-minutes, within the 120 of the budget before the ripple loop, and the clock block keeps
+   its devices. The largest shares left are the chopped runs and enable_mismatch, whose deck
+   already takes KLU and whose length the disabled spell of 50 us and the wake-up set.
