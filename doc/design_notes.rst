@@ -670,20 +670,27 @@ KLU in the transfer, hd3 and chop decks
    The transfer deck with CHOP low loses 12 s to KLU and its chopped run saves 50 s, so the
    deck takes KLU for both.
 
-The hd3 deck at reltol 1e-4
+The hd3 deck at reltol 1e-4, 100 us long
    With CHOP high at reltol 1e-5 the clock's edges gave 131,933 points in the 120 us; at 1e-4,
-   with KLU, 65,614 points and 228.1 s in a hand run at tt. Its 10 ns step stays.
+   with KLU, 65,614 points and 228.1 s in a hand run at tt. The deck ran 40 us before the 4
+   periods that the measurement reads, and now runs 20 us, 100 us in all, with its 10 ns step.
 
-   ==================  ==============  ==============  ==============  ==============
-   HD3, dBc            tt, CHOP low    tt, CHOP high   ff_hot, low     ff_hot, high
-   ==================  ==============  ==============  ==============  ==============
-   before              -87.341         -86.753         -90.831         -90.018
-   after               -87.346         -86.699         -90.838         -90.046
-   ==================  ==============  ==============  ==============  ==============
+   =====================  ==========  ======================  ==========
+   HD3, dBc               before      reltol 1e-4, KLU,       after,
+                                      120 us                  100 us
+   =====================  ==========  ======================  ==========
+   tt, CHOP low           -87.341     -87.346                 -87.348
+   tt, CHOP high          -86.753     -86.699                 -86.738
+   ss_cold, CHOP low      -84.591                             -84.592
+   ss_cold, CHOP high     -84.031                             -84.058
+   ff_hot, CHOP low       -90.831     -90.838                 -90.838
+   ff_hot, CHOP high      -90.018     -90.046                 -89.968
+   =====================  ==========  ======================  ==========
 
-   Both runs of the hd3 bench took 665.0 s before and 241.7 s after at tt, and 539.9 s and
-   226.3 s at ff_hot. The model bench reads the same deck with CHOP low: its transistor HD3 at tt
-   is -87.346 dBc and its hd3_error_db 0.300 dB, and it took 137.8 s at tt.
+   Both runs of the hd3 bench, CHOP low and high, took 665.0 s before, 241.7 s at reltol 1e-4
+   with KLU and 186.6 s after at tt, 539.9 s, 226.3 s and 191.2 s at ff_hot, and 525.1 s before
+   and 185.6 s after at ss_cold. The model bench reads the same deck with CHOP low: at 120 us
+   its transistor HD3 at tt read -87.346 dBc, its hd3_error_db 0.300 dB, and it took 137.8 s.
 
 Each bench's share
    The runs that CI makes, from every row's corners, samples and ``at`` values, each planted fault
@@ -699,12 +706,12 @@ Each bench's share
                                                           after
    ======================  =============================  ==============  ==========  ==========
    startup_mismatch        50 samples                     162, 9.1        98          5.5
-   hd3                     3 corners, CHOP low and high   665, 242 (two)  27          10.5
+   hd3                     3 corners, CHOP low and high   665, 187 (two)  27          8.8
    chop_mismatch           20 samples                     as chop         18          12.4
    enable_mismatch         50 samples                     unchanged       16          16
    offset                  50 samples                     26, 6.6         16          4.3
    transfer                3 corners, CHOP low and high   302, 219 (two)  13          9.4
-   planted faults          startup, wakeup, gain and      as their        13          5.8
+   planted faults          startup, wakeup, gain and      as their        13          10.5
                            model rows at 3 corners,       benches
                            ch3_static's 3 samples
    startup                 3 corners                      180, 18         6.4         0.7
@@ -718,12 +725,16 @@ Each bench's share
    supply                                                 and 12
    the rest                make layout, make test, the                    7.4         7.4
                            block configurations, LVS
-   total                                                                  241         95.4
+   total                                                                  241         98.3
    ======================  =============================  ==============  ==========  ==========
 
-   The rest is what the CI run left over the lines above, taken as unchanged. The model's time
-   before is its time after with the hd3 run's 13 s added, and the start-up fault's three runs
-   are taken at a healthy run's time. So CI should land near 95
-   CPU-minutes, within the 120 of the budget before the ripple loop, and the clock block keeps
-   its devices. The largest shares left are the chopped runs and enable_mismatch, whose deck
-   already takes KLU and whose length the disabled spell of 50 us and the wake-up set.
+   The rest is what the CI run left over the lines above, taken as unchanged; of it we measured
+   after the change the block configurations (332 s, 4.0 CPU-minutes at CI's speed), make test
+   (114 s, 1.4) and make layout (14 s, 0.2). The model's time before is its time after with the
+   hd3 run's 13 s added. Of the faults, the start-up fault's three runs of a dead reference took
+   32.3 s before and 5.4 s after on the schematic at tt, ch3_static's samples run the chop deck
+   and r2a_four_units_model reruns the model bench, and the wake-up and gain faults and the
+   builds are taken as unchanged. So CI should land near 98 CPU-minutes, within the 120 of the
+   budget before the ripple loop, and the clock block keeps its devices. The largest shares left
+   are enable_mismatch, whose deck already takes KLU and whose length the disabled spell of 50 us
+   and the wake-up set, and the chopped runs, whose clock edges set their steps.
