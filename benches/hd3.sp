@@ -6,12 +6,16 @@ vsupply vdd 0 {vdd}
 vcm cm 0 42.5m
 vdiff vd 0 sin(0 20m 50k)
 
-* A fixed 10 ns step and reltol 1e-5, which read HD3 within 0.01 dB of 1e-6 with CHOP low and high
-* in half the time of 1e-6 with CHOP high.
-.options reltol=1e-5
+* A fixed 10 ns step and reltol 1e-4. With CHOP high the clock's edges set the steps, and 1e-4
+* halves their count against 1e-5 for a change in HD3 of 0.05 dB at tt.
+.options reltol=1e-4
 
+* KLU, which took a quarter less time than the default solver for the same steps
+.options klu
+
+* 20 us to settle, then the 4 periods that the measurement reads
 .control
-tran 10n 120u 0 10n
+tran 10n 100u 0 10n
 meas tran iref_ua find v(iref_probe) at=0
 meas tran out_start find v(out) at=0
 meas tran vref_start find v(vref_src) at=0
