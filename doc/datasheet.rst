@@ -769,13 +769,18 @@ The chopped input stage
 
 With CHOP high the first stage is chopped at half of CLK, 1 MHz in every bench. CH1 swaps P and N
 at the input pair's gates, CH2 swaps the pair's side of the folding nodes at the cascodes'
-sources, and CH3 swaps which load device sits at o1 and which at the diode node dg, so that the
-mismatch of the pair, the folding sinks and the load mirror moves to 1 MHz. The cascodes and the
-second stage stay unchopped. The clock block jarlin_clk gates CLK with EN and CHOP, divides it by
-two in a static flip-flop held in phase 1 while either is low, and makes three phase pairs. With
-CHOP low the choppers stand still in phase 1 and every row above holds with them in the path.
-The ripple reduction loop that is to remove the chopped offset's square wave from OUT is not built
-yet.
+sources, and CH3 swaps which load mirror device feeds which load cascode, so that the mismatch of
+the pair, the folding sinks and the load mirror moves to 1 MHz. The load is a cascoded mirror: two
+lvt devices of 96/4 on the diode node dg, CH3 between their drains and the sources of two
+pfet_01v8 cascodes of 480/1, whose drains are dg and o1, so that the cascodes hold the mirror's
+drains still whatever o1 does and the positional offset of the two drains is divided by their
+intrinsic gain. The cascodes' gate line comes from a replica over a device in triode fed from the
+reference, so the mirror sits near 0.09 V over its VDsat at every corner. The folding cascodes, the
+load cascodes and the second stage stay unchopped. The clock block jarlin_clk gates CLK with EN
+and CHOP, divides it by two in a static flip-flop held in phase 1 while either is low, and makes
+three phase pairs. With CHOP low the choppers stand still in phase 1 and every row above holds
+with them in the path. The ripple reduction loop that is to remove the chopped offset's square
+wave from OUT is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -790,14 +795,15 @@ yet.
      - PHASE1, PHASE2, with a gap of at least 2 ns
      - P and N are never shorted. The inputs sit near 0.1 V under a 1.8 V gate.
    * - CH2
-     - four nfet_01v8, 2/0.15 um
+     - four nfet_01v8, 4/0.15 um
      - FOLD1, FOLD2, overlapping for one gate's delay
-     - makes before it breaks, since the folding nodes carry 20 uA each
+     - makes before it breaks, since the folding nodes carry 20 uA each. 4 um halves the
+       spread of the on-resistance, which the folding nodes turn into residual.
    * - CH3
-     - four pfet_01v8_lvt, 6/0.35 um
+     - four pfet_01v8_lvt, 12/0.35 um
      - LOAD1_N, LOAD2_N, low when on, breaking for one gate's delay
-     - the load's drains sit 0.5 V to 0.7 V below VDD. 6 um keeps the output-side switch's
-       resistance from costing HD3 at ff_hot.
+     - the mirror's drains sit 0.2 V to 0.33 V below VDD. Between the mirror and the cascodes
+       the switches are out of o1's swing, and 12 um leaves the cascodes their headroom.
 
 CH2 and CH3 switch together a few gates before CH1 closes the other way, so that through CH1's
 gap the pair's correcting current keeps its sign (Design notes, The mirror's positional offset
@@ -1045,13 +1051,15 @@ third-harmonic factor of equation (33), which is zero at X = 0.451 and 2.742 and
    * - PMOS flavours
      - One device type.
      - Input pair and tail in pfet_01v8 (pair W/L = 400/1.5, 600 um2 a side, n-well on the
-       common source). Load mirror in pfet_01v8_lvt, a simple mirror with L = 5 um. Second
-       stage in pfet_01v8_lvt (amplifier netlist).
+       common source). Load mirror in pfet_01v8_lvt, 96/4, under pfet_01v8 cascodes of 480/1.
+       Second stage in pfet_01v8_lvt (amplifier netlist).
      - The high pfet_01v8 threshold lets the folding nodes sit near 0.5 V under inputs of
        20 mV to 65 mV. A pfet_01v8 second stage left the first-stage output on the cascode
        floor at ss_cold with OUT at 1.3 V, so it went to lvt (Design review, First review,
-       case 2). A cascoded lvt load had no room for its cascode bias at ff_hot (margins of
-       -0.08 V and -0.25 V), so the load is a plain long mirror (Design notes, Amplifier).
+       case 2). A first cascoded lvt load had no room for its cascode bias at ff_hot, so the
+       first load was a plain long mirror (Design notes, Amplifier). The chopper needs the
+       cascode, now biased from a triode replica that follows the reference, and its cascodes
+       are pfet_01v8 for their matching (Design notes, The cascoded load).
    * - Second-stage operating point
      - Voltage bias. The paper first places it near X = 0.971, where abs(F3) is at its
        maximum of 0.0162 (VGS near 0.31 V), and for a 50% VTH tolerance picks

@@ -8,13 +8,14 @@ xtop in out 0 sky130_fd_pr__res_high_po_1p41 l=40
 xbottom out 0 0 sky130_fd_pr__res_high_po_1p41 l=40
 cload out 0 10p
 
-.options reltol=1e-5
+.options reltol=1e-4
+.options klu
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10n 120u 0 10n
+tran 10n 100u 0 10n
 linearize v(out)
 let out = 2 * v(out)
 wrdata hd3.txt out
