@@ -12,10 +12,13 @@ ven_shape en_shape 0 pwl(0 1 {toff} 1 {toff+edge} 0 {ton} 0 {ton+edge} 1)
 ven_op en_op 0 dc 1
 ben en_src 0 v = v(vdd)*v(en_shape)*v(en_op)
 
-* CLK runs at 4 MHz through the disabled spell, the fastest that the pin takes, with CHOP low
-vclock clock 0 pulse(0 1 5u 10n 10n 115n 250n)
+* CLK runs at 4 MHz through the disabled spell, the fastest that the pin takes, with CHOP low.
+* With disabled_clock = 0 it stays at VSS as in every other bench, and its first edge comes after
+* 1 s, beyond the run, since its edges would still cut the time steps.
+.param disabled_clock=1
+vclock clock 0 pulse(0 1 {5u+(1-disabled_clock)} 10n 10n 115n 250n)
 vclock_window clock_window 0 pwl(0 0 4.999u 0 5u 1 55u 1 55.001u 0)
-bclk clk_src 0 v = v(vdd)*v(clock)*v(clock_window)
+bclk clk_src 0 v = {disabled_clock}*v(vdd)*v(clock)*v(clock_window)
 
 xrig vdd en_src clk_src out vref_src core_ua startup_ua rig
 

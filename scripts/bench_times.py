@@ -9,23 +9,27 @@ class BadFolder(Exception):
     """A run folder whose time cannot be read."""
 
 
-def run_seconds(folder):
+def run_seconds(command):
     """One run's time, from its command file, written as it starts, to its log, written as it ends.
 
-    A run takes one thread, so on a machine with a core for each run this is its CPU time.
+    A deck's run takes one thread, so on a machine with a core for each run this is its CPU time.
+    A command bench (command.log.cmd) may start several at once, so its time is a floor.
     """
-    start, end = folder / "run.log.cmd", folder / "run.log"
-    if not end.is_file():
-        raise BadFolder(f"{folder} has {start.name} but no {end.name}, so its run did not end.")
-    return end.stat().st_mtime - start.stat().st_mtime
+    log = command.with_suffix("")
+    if not log.is_file():
+        raise BadFolder(f"{command.parent} has {command.name} but no {log.name}, so its run did not end.")
+    return log.stat().st_mtime - command.stat().st_mtime
 
 
 def bench_of(folder, root):
     """The configuration and bench of a run folder, with the fault's name for a fault's rerun.
 
-    signoff keeps a run as CONFIG/spec/BENCH/RUN, or CONFIG/faults/FAULT/run/spec/BENCH/RUN.
+    signoff keeps a run as CONFIG/spec/BENCH/RUN, or CONFIG/faults/FAULT/run/spec/BENCH/RUN, and
+    signoff sim as spec/BENCH/RUN in the folder that --out names, which then stands for CONFIG.
     """
     parts = folder.relative_to(root).parts
+    if parts and parts[0] == "spec":
+        parts = (root.name, *parts)
     if len(parts) < 4 or "spec" not in parts:
         raise BadFolder(f"{folder} is not a run folder of a bench.")
     bench = parts[parts.index("spec") + 1]
@@ -37,14 +41,15 @@ def bench_of(folder, root):
 def bench_times(root):
     """Runs and seconds for each configuration and bench below root."""
     times = {}
-    for command in sorted(root.glob("**/run.log.cmd")):
+    commands = sorted(root.glob("**/run.log.cmd")) + sorted(root.glob("**/command.log.cmd"))
+    for command in commands:
         folder = command.parent
         # a fault's own log, beside the run folders of its rerun
         if folder.parent.name == "faults":
             continue
         key = bench_of(folder, root)
         runs, seconds = times.get(key, (0, 0.0))
-        times[key] = (runs + 1, seconds + run_seconds(folder))
+        times[key] = (runs + 1, seconds + run_seconds(command))
     return times
 
 
