@@ -2,15 +2,19 @@
 * The reference biases the amplifier as in the product. Forcing the inner net xamp.o1 from the top
 * level holds the output PMOS gate, and the first stage's current goes into that source.
 xref vdd 0 en ibp ibn jarlin_ref
-xclk vdd 0 en chop clk phase1 phase2 fold1 fold2 load1_n load2_n jarlin_clk
 xamp vdd 0 en p n out ibp ibn phase1 phase2 fold1 fold2 load1_n load2_n jarlin_amp
 
 vsupply vdd 0 {vdd}
 ren vdd en 1k
 
-* choppers held in phase 1
-rchop chop 0 1k
-rclk clk 0 1k
+* Choppers held in phase 1 by sources rather than by the clock block, whose devices made each of the
+* sweeps' DC points about twice as slow and hold the same levels with CHOP low.
+vphase1 phase1 0 {vdd}
+vphase2 phase2 0 0
+vfold1 fold1 0 {vdd}
+vfold2 fold2 0 0
+vload1 load1_n 0 0
+vload2 load2_n 0 {vdd}
 vp p 0 {(20*0.0425 + vref)/21}
 vn n 0 {(20*0.0425 + vref)/21}
 vgate xamp.o1 0 {gate_v}
