@@ -7,7 +7,7 @@
 .param periods=20
 .csparam periods={periods}
 
-* A second run at another CLK, with the same count of its own periods, where a row asks for one
+* A second run at another CLK over 10 of its own periods, where a row asks for one
 .param second_fclk=0
 .csparam second_hz={second_fclk}
 
@@ -46,7 +46,7 @@ wrdata chop.txt input_uv out vref idd_ua o1_dg_mv la_lb_mv load1_n second_fclk
 if second_hz > 0
   alterparam fclk = $&second_hz
   reset
-  let tstop = 4u + periods*2/second_hz
+  let tstop = 4u + 10*2/second_hz
   let tmeas = tstop - 1/second_hz
   tran 1n $&tstop
   meas tran iref_ua find v(iref_probe) at=$&tmeas

@@ -13,9 +13,9 @@ vdiff vd 0 sin(0 20m 50k)
 * KLU, which took a quarter less time than the default solver for the same steps
 .options klu
 
-* 20 us to settle, then the 4 periods that the measurement reads
+* 10 us to settle, then the 4 periods that the measurement reads
 .control
-tran 10n 100u 0 10n
+tran 10n 90u 0 10n
 meas tran iref_ua find v(iref_probe) at=0
 meas tran out_start find v(out) at=0
 meas tran vref_start find v(vref_src) at=0

@@ -76,9 +76,7 @@ def chop(folder):
         require_increasing("chop_second.txt", "time", second_time)
         if np.ptp(fclk) > 0 or fclk[0] != second_fclk[0]:
             raise BadRun("chop_second.txt does not hold one run at the second CLK that chop.txt names.")
-        second_start, second_periods = whole_periods("chop_second.txt", second_time, 2 / fclk[0])
-        if second_periods != periods:
-            raise BadRun(f"chop_second.txt holds {second_periods} chopper periods against the first run's {periods}.")
+        second_start, _ = whole_periods("chop_second.txt", second_time, 2 / fclk[0])
         figures["second_fclk_mhz"] = fclk[0] / 1e6
         figures["residual_second_uv"] = window_mean(second_time, second_uv, second_start, second_time[-1])
     return figures

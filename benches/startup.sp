@@ -19,11 +19,12 @@ xrig vdd vdd 0 out vref_src core startup rig
 * KLU, which gave the same waveforms as the default solver within 1 uV at less than half the CPU time
 .options klu
 
-* Each ramp runs 100 us past its end on a 0.1 us grid. The 1 ms ramp takes steps of up to 0.5 us,
-* so that its figure, counted from the ramp's end, stays within 0.5 us at a fifth of the time.
+* The fast ramps run 60 us past their end on a 0.1 us grid, more than the row's 50 us, so that a
+* sample that never settles still reads beyond it. The 1 ms ramp takes steps of up to 0.5 us, so
+* that its figure, counted from the ramp's end, stays within 0.5 us at a fifth of the time.
 .control
 set ramps = ( 10u 1m 100n )
-set lengths = ( 110u 1.1m 100.1u )
+set lengths = ( 70u 1.1m 60.1u )
 set steps = ( 0.1u 0.5u 0.1u )
 set wr_singlescale
 set wr_vecnames

@@ -661,7 +661,7 @@ def write_chop(folder, residual_uv=4.0, offset_mv=0.1, ripple_mv=12.0, length_us
                 ("la_lb_mv", 3.0 * square), ("load1_n", load1_n), ("second_fclk", np.full(len(time), second_fclk)))
 
 
-def write_chop_second(folder, residual_uv=6.0, fclk=4e6, periods=20):
+def write_chop_second(folder, residual_uv=6.0, fclk=4e6, periods=10):
     """The second run at CLK = fclk: P - N as a square wave of the chopper's period about its mean."""
     period = 2 / fclk
     time = np.linspace(0, 4e-6 + periods * period, 20001)
@@ -699,9 +699,9 @@ def test_chop_second_clock_missing_fails(tmp_path, monkeypatch, capsys):
     assert_fails("chop", tmp_path, monkeypatch, capsys)
 
 
-def test_chop_second_clock_of_other_length_fails(tmp_path, monkeypatch, capsys):
+def test_chop_second_clock_short_run_fails(tmp_path, monkeypatch, capsys):
     write_chop(tmp_path, second_fclk=4e6)
-    write_chop_second(tmp_path, periods=10)
+    write_chop_second(tmp_path, periods=8)
     assert_fails("chop", tmp_path, monkeypatch, capsys)
 
 

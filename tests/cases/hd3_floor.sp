@@ -15,7 +15,7 @@ cload out 0 10p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10n 100u 0 10n
+tran 10n 90u 0 10n
 linearize v(out)
 let out = 2 * v(out)
 wrdata hd3.txt out
