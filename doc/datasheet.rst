@@ -73,8 +73,9 @@ Pins
      - 1 MHz to 4 MHz, 0 V to VDD
      - Chopper clock. The clock block divides it by two on its rising edges, so the choppers run
        at half of CLK with 50% duty whatever CLK's duty (the benches run CLK at 50%). Edges of
-       10 ns or slower. It may keep running while EN is low, when its gate is closed. Every bench
-       runs it at 2 MHz.
+       10 ns or slower. It may keep running while EN is low, when its gate is closed. The benches
+       with CHOP high run it at 2 MHz, and the chop bench a second time at 4 MHz. With CHOP low
+       they hold it at VSS, apart from the enable bench's disabled spell at 4 MHz.
    * - VINP
      - input
      - 20 mV to 65 mV
@@ -163,7 +164,7 @@ Electrical characteristics
 --------------------------
 
 The figures come from the ``signoff run signoff/jarlin.toml`` inside one ``.ci/run`` on a clean
-clone of commit 49f5d4a, with the layouts built from source and CHOP low. The view says which netlist made
+clone of commit 56c96d8, with the layouts built from source and CHOP low. The view says which netlist made
 each figure: extracted (the drawn blocks' extraction) or model (the Python model, fitted from
 its own block simulations of the extracted blocks at the same corner). The limits are the
 specification's. Rows that the specification sets at the typical corner alone were run there
@@ -183,23 +184,23 @@ only, and mismatch rows take 50 fixed-seed samples at tt.
    * - Closed-loop gain
      - 1 kHz, ac bench
      - 19.8 V/V to 20.2 V/V
-     - 19.968
-     - 19.979
-     - 19.953
+     - 19.991
+     - 19.992
+     - 19.989
      - extracted
    * - Closed-loop gain with mismatch
      - 1 kHz, mean minus and plus three sigma
      - 19.8 V/V to 20.2 V/V
-     - 19.853 to 20.092
+     - 19.881 to 20.117
      -
      -
      - extracted
    * - Transfer error
      - worst abs(OUT - VREF - 20 vd), shunt -20 mV to +20 mV at common modes 30 mV and 55 mV
      - at most 15 mV
-     - 0.88 mV
-     - 0.69 mV
-     - 1.02 mV
+     - 0.38 mV
+     - 0.35 mV
+     - 0.47 mV
      - extracted
    * - Input noise density
      - 10 kHz, feedback network included, .noise
@@ -211,72 +212,72 @@ only, and mismatch rows take 50 fixed-seed samples at tt.
    * - HD3
      - 50 kHz, 40 mVpp differential in, 0.8 Vpp out
      - at most -60 dBc
-     - -87.3 dBc
-     - -84.6 dBc
-     - -90.8 dBc
+     - -87.2 dBc
+     - -84.4 dBc
+     - -93.3 dBc
      - extracted
    * - HD3, stretch goal
      - as above
      - at most -70 dBc
-     - -87.3 dBc
+     - -87.2 dBc
      -
      -
      - extracted
    * - HD2
      - as above
      -
-     - -78.5 dBc
-     - -77.0 dBc
-     - -75.6 dBc
+     - -78.9 dBc
+     - -77.5 dBc
+     - -79.7 dBc
      - extracted
    * - THD
      - as above, second to ninth harmonic
      -
-     - -77.9 dBc
-     - -76.2 dBc
-     - -75.4 dBc
+     - -78.2 dBc
+     - -76.6 dBc
+     - -79.5 dBc
      - extracted
    * - Input offset sigma
      - no trim, vd = 0
      - at most 1.5 mV
-     - 0.41 mV
+     - 0.40 mV
      -
      -
      - extracted
    * - Phase margin
      - loop broken at OUT, feedback network and full load
      - at least 55 deg
-     - 65.0 deg
-     - 70.1 deg
-     - 58.7 deg
+     - 66.3 deg
+     - 71.6 deg
+     - 59.4 deg
      - extracted
    * - Loop crossover frequency
      - as above
      -
-     - 1.95 MHz
-     - 1.62 MHz
-     - 2.46 MHz
+     - 1.98 MHz
+     - 1.63 MHz
+     - 2.50 MHz
      - extracted
    * - Phase margin with 22 pF
      - as above, 22 pF in place of the ADC's 10 pF
      - at least 45 deg
-     - 59.4 deg
-     - 65.8 deg
-     - 51.8 deg
+     - 60.4 deg
+     - 67.1 deg
+     - 52.0 deg
      - extracted
    * - Supply rejection at DC
      - input-referred change of OUT from VDD = 1.71 V to 1.98 V, vd = 0
      - within 0.3 mV/V
-     - -0.010 mV/V
-     - -0.019 mV/V
-     - -0.022 mV/V
+     - 0.001 mV/V
+     - 0.001 mV/V
+     - 0.001 mV/V
      - extracted
    * - Supply rejection at 10 Hz
      - .ac from VDD, referred to the input by the closed-loop gain
      -
-     - 100 dB
-     - 89 dB
-     - 94 dB
+     - 119 dB
+     - 117 dB
+     - 126 dB
      - extracted
    * - Supply rejection at 100 kHz
      - as above
@@ -287,7 +288,7 @@ only, and mismatch rows take 50 fixed-seed samples at tt.
      - extracted
    * - Common-mode rejection at DC
      - input-referred change of OUT from 20 mV to 65 mV of common mode, vd = 0, worst of 50
-       mismatch samples (the samples spread from -0.35 mV/V to 0.34 mV/V)
+       mismatch samples (the samples spread from -0.35 mV/V to 0.21 mV/V)
      - within 1 mV/V
      - -0.35 mV/V
      -
@@ -296,28 +297,28 @@ only, and mismatch rows take 50 fixed-seed samples at tt.
    * - Common-mode rejection at 10 Hz and 100 kHz
      - .ac from the common mode, worst of the same 50 samples
      -
-     - 69.1 dB, 68.9 dB
+     - 69.0 dB, 68.8 dB
      -
      -
      - extracted
    * - Supply current
      - vd = 0, reference and load included
      - at most 550 uA
-     - 398 uA
+     - 408 uA
      -
      -
      - extracted
    * - Start-up settling
      - worst of a 10 us ramp, a 1 ms ramp and a step, from all nodes at zero
      - at most 50 us
-     - 3.7 us
+     - 3.8 us
      - 4.3 us
-     - 3.1 us
+     - 3.3 us
      - extracted
    * - Start-up settling with mismatch
      - slowest sample
      - at most 50 us
-     - 3.9 us
+     - 4.0 us
      -
      -
      - extracted
@@ -325,30 +326,30 @@ only, and mismatch rows take 50 fixed-seed samples at tt.
      - 50 kHz, 0.8 Vpp out
      -
      - -87.6 dBc
-     - -85.3 dBc
-     - -92.7 dBc
+     - -85.1 dBc
+     - -92.9 dBc
      - model
    * - Model HD3 against transistors
      - abs(model HD3 - transistor HD3); the specification's row at tt, the project's at every
        corner
      - at most 3 dB
-     - 0.30 dB
+     - 0.40 dB
      - 0.75 dB
-     - 1.91 dB
+     - 0.40 dB
      - model
    * - Gain error of the model
      - 1 kHz, from the network's ratio and the loop gain; row at tt
      - within 1%
-     - -0.12%
-     - -0.07%
-     - -0.19%
+     - -0.006%
+     - -0.005%
+     - -0.010%
      - model
    * - Offset sigma of the model
      - kit mismatch terms of the pair, sinks, load mirror and network
      -
-     - 0.46 mV
-     - 0.49 mV
-     - 0.44 mV
+     - 0.39 mV
+     - 0.40 mV
+     - 0.39 mV
      - model
    * - Input noise of the model
      - 10 kHz, root sum of the device shares
@@ -359,7 +360,7 @@ only, and mismatch rows take 50 fixed-seed samples at tt.
      - model
 
 Two figures come from runs outside CI, on the extracted netlists as they were before the enable
-pin was added. Over the crossings of
+pin was added, and so before the choppers and the cascoded load. Over the crossings of
 the specification's ranges (Crossings, from ``make -j6 crossings``) the worst HD3 is -75.8 dBc,
 with HD2 of -74.1 dBc and THD of -71.3 dBc, at fs, 1.71 V and 85 C, where the output PMOS has
 the least headroom. The largest load on OUT that keeps 45 degrees of phase margin, from
@@ -369,7 +370,7 @@ the least headroom. The largest load on OUT that keeps 45 degrees of phase margi
 The model's noise is the block noise run split by device and referred to the input by that
 run's own gain, so its root sum equals the .noise figure by construction. Its use is the table
 of shares in the noise plot. The model's offset sigma is its own sum of the kit's threshold terms
-over each device's area, referred by gm, with the network's ratio mismatch, and lands within 4%
+over each device's area, referred by gm, with the network's ratio mismatch, and lands within 2%
 of the 50 samples.
 
 Disabled state and wake-up
@@ -393,15 +394,16 @@ When EN rises, every clamp lets go at once from the zero-current state, and the 
 gate was held high, injects until the core runs. This happens on every rising edge of EN, not only
 on the supply ramp.
 
-The figures come from the enable and toggle benches in the same sign-off run as the table above,
-on the extracted blocks. The enable bench starts settled and enabled, holds EN low for 50 us with
-CLK running at 4 MHz and CHOP low, and raises EN again with a 100 ns edge. It reads the supply current over the last 20 us with EN low,
-under Gear integration. The toggle bench gives each change of EN a copy of the IP of its own and
-prints the slowest. The six changes are EN low for 100 ns, EN down to VDD/2 for 200 ns, and EN low
-for 2 us and for 20 us, each in the middle of a start-up. The last two are EN rising over 100 us
-with a 10 us dwell at VDD/2, and EN held low through a 10 us supply ramp and raised at 30 us. A
-wake-up ends when OUT stays within 5 mV of VREF + 20 vd and the start-up current below 1% of the
-core's, and it is counted from the end of EN's last rising edge.
+The figures come from the enable and toggle benches in the same sign-off run as the table above, on
+the extracted blocks. The enable bench starts settled and enabled, holds EN low for 50 us with CLK
+running at 4 MHz and CHOP low, and raises EN again with a 100 ns edge. Its mismatch samples hold
+CLK at VSS, as every other bench does with CHOP low. It reads the supply current over the last 20
+us with EN low, under Gear integration. The toggle bench gives each change of EN a copy of the IP
+of its own and prints the slowest. The six changes are EN low for 100 ns, EN down to VDD/2 for 200
+ns, and EN low for 2 us and for 20 us, each in the middle of a start-up. The last two are EN rising
+over 100 us with a 10 us dwell at VDD/2, and EN held low through a 10 us supply ramp and raised at
+30 us. A wake-up ends when OUT stays within 5 mV of VREF + 20 vd and the start-up current below 1%
+of the core's, and it is counted from the end of EN's last rising edge.
 
 .. list-table::
    :header-rows: 1
@@ -417,7 +419,7 @@ core's, and it is counted from the end of EN's last rising edge.
    * - Supply current, disabled
      - EN low, last 20 us of 50 us, load connected
      - at most 1 uA
-     - 7.9 nA
+     - 7.8 nA
      - 4.1 nA
      - 0.33 uA
      - extracted
@@ -425,7 +427,7 @@ core's, and it is counted from the end of EN's last rising edge.
      - .op with EN low, the same deck
      -
      - 1.6 nA
-     - 0.22 nA
+     - 0.23 nA
      - 0.33 uA
      - extracted
    * - OUT, disabled
@@ -445,23 +447,23 @@ core's, and it is counted from the end of EN's last rising edge.
    * - Wake-up time
      - after 50 us disabled
      - at most 10 us
-     - 4.01 us
-     - 4.47 us
-     - 3.58 us
+     - 4.05 us
+     - 4.69 us
+     - 3.65 us
      - extracted
    * - Wake-up time with mismatch
-     - slowest of 50 samples, each on its own final value
+     - slowest of 50 samples, each on its own final value, CLK at VSS
      - at most 10 us
-     - 4.19 us
+     - 4.23 us
      -
      -
      - extracted
    * - Wake-up after a change of EN
      - slowest of the six changes
      - at most 10 us
-     - 4.03 us
-     - 4.83 us
-     - 3.65 us
+     - 4.12 us
+     - 4.92 us
+     - 3.73 us
      - extracted
    * - Supply current with EN at VDD/2
      - second half of the 10 us dwell, both triggers still off
@@ -472,10 +474,11 @@ core's, and it is counted from the end of EN's last rising edge.
      - extracted
 
 The disabled current at ff_hot is the leakage of the off devices. The transient and the operating
-point agree there within 2%, and the running CLK adds nothing that shows. At tt and ss_cold both are nanoamps and the transient still falls
-slowly after the 50 us. The slow edge's own wake-up reads zero, since the circuit wakes as EN
-crosses the trigger's upper threshold, before the edge ends. The dwell shows what that edge costs,
-which is the triggers' crossing current.
+point agree there within 3%, and the running CLK adds nothing that shows. At tt and ss_cold both
+are nanoamps and the transient still falls slowly after the 50 us. At tt the 50 mismatch samples,
+with CLK at VSS, read 3.0 nA to 3.7 nA disabled. The slow edge's own wake-up reads zero, since the
+circuit wakes as EN crosses the trigger's upper threshold, before the edge ends. The dwell shows
+what that edge costs, which is the triggers' crossing current.
 
 The drawn macro
 ---------------
@@ -498,8 +501,9 @@ with metal4 straps over the amplifier's long metal2 buses (Design notes, Drawn m
    top left, the reference in the middle and the clock block at the right above the amplifier,
    every pin on the top edge.
 
-The macro is 245.235 um wide and 219.765 um tall, 53,892 um2. Every pin is on metal3 at the top
-edge, from the LEF's origin at the lower left corner. VSS also runs the whole left edge.
+In the CI run on commit 56c96d8 the macro is 245.235 um wide and 238.655 um tall, 58,524 um2.
+Every pin is on metal3 at the top edge, from the LEF's origin at the lower left corner. VSS also
+runs the whole left edge.
 
 .. list-table::
    :header-rows: 1
@@ -549,9 +553,9 @@ edge, from the LEF's origin at the lower left corner. VSS also runs the whole le
 The amplifier's inputs P and N are its high-impedance nodes, so their coupling is offset and
 common-mode error, and behind CH1 the pair's gates gp and gn float through each gap, so any
 charge that reaches one gate alone is offset too. The table sums the capacitors of the macro's
-extraction with resistance (``signoff extract signoff/jarlin_macro.toml jarlin`` on commit
-49f5d4a, read by ``scripts/net_capacitance.py``) over the pieces of each net. It leaves out the
-devices' own gate capacitance.
+extraction with resistance (the netlist that ``signoff run signoff/jarlin_macro.toml`` extracts
+in the CI run on commit 56c96d8, read by ``scripts/net_capacitance.py``) over the pieces of each
+net. It leaves out the devices' own gate capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -583,20 +587,20 @@ devices' own gate capacitance.
      - 31.14 fF
    * - gp
      - 0.05 fF
-     - 9.77 fF
+     - 9.74 fF
      - 0.04 fF
      - 0.05 fF
      -
      - 10.31 fF
-     - 85.52 fF
+     - 85.55 fF
    * - gn
      - 0.07 fF
-     - 16.49 fF
+     - 16.47 fF
      - 0.06 fF
      - 0.06 fF
      - 10.31 fF
      -
-     - 88.18 fF
+     - 88.21 fF
 
 P and N couple to each other by 13.87 fF along their straps. Each phase line reaches gp and gn
 within 0.02 fF of each other (Design notes, PHASE2 ran beside one input gate). N couples to gp
@@ -605,7 +609,7 @@ within 0.02 fF of each other (Design notes, PHASE2 ran beside one input gate). N
 The macro's configuration, signoff/jarlin_macro.toml, runs DRC, LVS (against the leaves'
 schematics), extraction with resistance and the LEF check on the whole, and holds one row. Its
 planted layout fault, P and N crossed in the macro's wiring, is caught by LVS. The figures come
-from ``signoff run signoff/jarlin_macro.toml`` inside the CI run on commit 49f5d4a, which
+from ``signoff run signoff/jarlin_macro.toml`` inside the CI run on commit 56c96d8, which
 ends SIGNOFF PASS.
 
 .. list-table::
@@ -622,35 +626,35 @@ ends SIGNOFF PASS.
    * - Closed-loop gain
      - 1 kHz, ac bench, CHOP low
      - 19.8 V/V to 20.2 V/V
-     - 19.967
-     - 19.978
-     - 19.951
+     - 19.990
+     - 19.991
+     - 19.988
      - macro
    * - Closed-loop peaking
      - largest gain over 10 Hz to 100 MHz against 1 kHz
      -
      - below 1e-6 dB
      - below 1e-6 dB
-     - 0.28 dB
+     - 0.18 dB
      - macro
    * - Wiring
      - sum of the extracted capacitors
      -
-     - 3,502 fF
+     - 4,051 fF
      -
      -
      - macro
 
-The macro's wires take about 0.01% of gain against the blocks with ideal wires between them
-(19.968, 19.979 and 19.953 in Electrical characteristics). At tt and ss_cold the response has no
-peak. At ff_hot it peaks by 0.28 dB on the macro and by 0.09 dB on the schematic, which it did
-not before the choppers: the larger folding cascodes and CH3 in the load path cost phase margin
-there (58.7 degrees on the extracted blocks, against 63.6 before).
+The macro's wires take about 0.005% of gain against the blocks with ideal wires between them
+(19.991, 19.992 and 19.989 in Electrical characteristics). At tt and ss_cold the response has no
+peak. At ff_hot it peaks by 0.18 dB on the macro and by 0.14 dB on the extracted blocks, which it
+did not before the choppers: the choppers and the cascoded load cost phase margin there
+(59.4 degrees on the extracted blocks, against 63.6 before the choppers).
 
 The whole circuit's rows also run on the macro extracted whole with resistance, from
 macro/jarlin.toml (``make macro-rows``, outside CI for its run time, Design notes, Drawn macro).
-Everything in this paragraph and the table below comes from before the chopped input stage, and
-has not been run since.
+Everything in this paragraph and the table below comes from before the chopped input stage and
+the cascoded load, and has not been run since.
 The transfer, start-up, noise, HD3, loop, supply and supply-rejection figures come from that run
 on commit cfa9637, which we stopped before its enable benches. The gain, offset, common-mode,
 enable and toggle figures come from ``signoff sim macro/jarlin.toml BENCH --corner C`` with the
@@ -808,7 +812,7 @@ wave from OUT is not built yet.
 CH2 and CH3 switch together a few gates before CH1 closes the other way, so that through CH1's
 gap the pair's correcting current keeps its sign (Design notes, The mirror's positional offset
 held the residual near 12 uV). The clock block's own figures come from ``signoff run
-signoff/jarlin_clk.toml`` in the CI run on commit 49f5d4a, on its extracted layout with 0.1 pF on
+signoff/jarlin_clk.toml`` in the CI run on commit 56c96d8, on its extracted layout with 0.1 pF on
 each phase. Its bench prints the overlap, the break and the swap beside the row, and its planted
 fault (the gap delay bypassed) is caught by the row.
 
@@ -824,27 +828,30 @@ fault (the gap delay bypassed) is caught by the row.
      - View
    * - Gap between PHASE1 and PHASE2
      - at least 2 ns
-     - 5.84 ns
-     - 7.88 ns
-     - 4.38 ns
+     - 5.87 ns
+     - 7.90 ns
+     - 4.41 ns
      - extracted
    * - Overlap of FOLD1 and FOLD2, break of LOAD1_N and LOAD2_N
      -
-     - 0.36 ns
-     - 0.51 ns
-     - 0.21 ns
+     - 0.39 ns
+     - 0.55 ns
+     - 0.25 ns
      - extracted
    * - CH2 and CH3 swap before CH1 closes, by
      -
-     - 0.68 ns
-     - 1.12 ns
-     - 0.42 ns
+     - 0.66 ns
+     - 0.97 ns
+     - 0.52 ns
      - extracted
 
 The whole circuit's chopped rows are the project's own (Jarlin architecture, section The chopped
-input stage), each with its reason in signoff/jarlin.toml, from the CI run on commit 49f5d4a on
+input stage), each with its reason in signoff/jarlin.toml, from the CI run on commit 56c96d8 on
 the extracted blocks. The residual offset is P - N averaged over 20 whole chopper periods at zero
-shunt voltage, the offset OUT against VREF at the pin over 10, referred to the input.
+shunt voltage, the offset OUT against VREF at the pin over 10, referred to the input. The chop
+bench runs the residual a second time at CLK = 4 MHz, where the edge terms double, and prints it
+beside the row, which holds no limit. It also prints o1 - dg and the difference of the mirror
+drains, the one that feeds o1's cascode less the one that feeds dg's, over the same periods.
 
 .. list-table::
    :header-rows: 1
@@ -858,73 +865,94 @@ shunt voltage, the offset OUT against VREF at the pin over 10, referred to the i
      - View
    * - Residual offset
      - within 10 uV
-     - 7.6 uV
-     - 12.0 uV, missed
-     - -8.5 uV
+     - 3.1 uV
+     - 2.3 uV
+     - 4.7 uV
+     - extracted
+   * - Residual offset at CLK = 4 MHz
+     -
+     - 4.2 uV
+     - 3.0 uV
+     - 6.0 uV
      - extracted
    * - Residual offset with mismatch, 3 samples
      - within 10 uV
-     - 6.7, 6.4 and 11.5 uV, missed
+     - -1.1, 1.4 and -0.9 uV
      -
      -
      - extracted
+   * - o1 - dg
+     -
+     - -58.0 mV
+     - -59.0 mV
+     - -53.3 mV
+     - extracted
+   * - Mirror drains, o1's side less dg's
+     -
+     - -0.18 mV
+     - -0.12 mV
+     - -0.40 mV
+     - extracted
    * - Offset sigma, 20 samples
      - at most 0.2 mV
-     - 0.14 mV
+     - 0.12 mV
      -
      -
      - extracted
    * - Offset, every sample
      - within 0.5 mV
-     - -0.29 mV to 0.30 mV
+     - -0.17 mV to 0.30 mV
      -
      -
      - extracted
    * - Transfer error
      - at most 15 mV
-     - 1.57 mV
-     - 1.03 mV
-     - 1.64 mV
+     - 0.48 mV
+     - 0.36 mV
+     - 0.49 mV
      - extracted
    * - HD3 at 50 kHz, 0.8 Vpp out
      - at most -60 dBc
-     - -86.8 dBc
-     - -84.0 dBc
-     - -90.0 dBc
+     - -86.7 dBc
+     - -83.9 dBc
+     - -92.9 dBc
      - extracted
    * - Supply current
      - at most 450 uA
-     - 400 uA
+     - 410 uA
      -
      -
      - extracted
    * - Ripple on OUT, peak-to-peak over 10 periods
      - 2 mV with the ripple loop, not built
-     - 0.64 mV
-     - 1.35 mV
-     - 0.84 mV
+     - 0.86 mV
+     - 1.80 mV
+     - 0.90 mV
      - extracted
    * - Ripple on OUT, 20 samples
      -
-     - 1.97 mV to 28.4 mV
+     - 1.84 mV to 28.2 mV
      -
      -
      - extracted
 
-The residual misses because of an offset that chopping cannot reach. The current difference
-between the load device at o1 and the one at dg follows their drain voltages, which belong to the
-positions and not to the devices, and o1 sits 7 mV to 17 mV from dg, with opposite signs at
-ss_cold and ff_hot. Under mismatch that offset moves with every bias current, about 5 uV sigma.
-The design notes record the attempts (Design notes, Chopped input stage). Without the ripple loop
-OUT carries the chopped offset as a square wave of 21 times its size, so an ADC reading OUT must
-average whole chopper periods, as the rows do.
+The residual holds at every corner. What chopping cannot reach is the load's offset by
+position, since each mirror device's current follows its drain voltage. o1 sits 53 mV to 59 mV
+below dg, but the cascodes hold the mirror drains within 0.4 mV of each other (Design notes, The
+cascoded load). At CLK = 4 MHz the residual reads 1.3 to 1.4 times its 2 MHz figure, still within
+10 uV. The 20 offset samples read the residual over their 10 periods as well, from -2.9 uV to
+10.3 uV with one sample past 10 uV, and their mirror drains from -0.78 mV to 0.58 mV. No row holds
+these. Without the ripple loop OUT carries the chopped offset as a square wave of 21 times its
+size, so an ADC reading OUT must average whole chopper periods, as the rows do.
 
 .. figure:: figures/chop.png
 
    P - N and OUT against VREF of one mismatch sample at tt on the extracted blocks, with CHOP low
-   and high, drawn by scripts/plot_datasheet.py from ``make plot-chop``. Unchopped, the sample's
-   offset holds P - N at 230 uV. Chopped, P - N and OUT swing about their means, which the
-   network's ratio mismatch and the residual set, and the spikes mark CH1's gaps.
+   and high, drawn by scripts/plot_datasheet.py from ``make plot-chop`` on commit 56c96d8.
+   Unchopped, the sample's offset holds P - N at -371 uV and OUT 9.4 mV above VREF. Chopped,
+   P - N and OUT swing about their means of -1.1 uV and 1.6 mV, which the network's ratio
+   mismatch and the residual set. OUT swings 16.3 mV peak to peak, and the spikes mark CH1's
+   gaps.
 
 Where the HD3 comes from
 ------------------------
@@ -935,7 +963,8 @@ impedance over one plus the global loop gain at the harmonic. The loop holds OUT
 sinusoidal, so the output PMOS's inversion term must carry the loads' current divided by its own
 drain modulation, and the Bessel terms of the paper (equations (18) and (21) to (24), carried to
 order 5) give what a sine at the gate delivers instead. The 2f part goes back to the gate through
-the loop and mixes into 3f. At tt the shares, from the model bench in the CI run on commit 49f5d4a, are:
+the loop and mixes into 3f. At tt the shares, from the model bench in the CI run on commit 56c96d8,
+are:
 
 .. list-table::
    :header-rows: 1
@@ -943,9 +972,9 @@ the loop and mixes into 3f. At tt the shares, from the model bench in the CI run
    * - Source
      - HD3 alone
    * - drain modulation of the output PMOS and the sink's drain conductance
-     - -90.3 dBc
+     - -90.2 dBc
    * - second-order interaction through the gate
-     - -99.2 dBc
+     - -99.1 dBc
    * - Bessel gate terms at X = 2.78, x = 0.44 (37 mV at the gate)
      - -155 dBc
    * - the paper's saturation term, y = 15.5
@@ -953,8 +982,8 @@ the loop and mixes into 3f. At tt the shares, from the model bench in the CI run
    * - all together, with their phases
      - -87.6 dBc
 
-The Miller loop lowers OUT's impedance by 19.4 dB at 150 kHz and the global loop gain there is
-22.6 dB. The transistors give -87.3 dBc in the same run. The drain
+The Miller loop lowers OUT's impedance by 19.3 dB at 150 kHz and the global loop gain there is
+22.6 dB. The transistors give -87.2 dBc in the same run. The drain
 side sets the figure and the gate side, at X near the second null, lies far below it.
 
 The specification asks for the offset sigma on the schematic with mismatch. The sign-off row
@@ -991,8 +1020,8 @@ garbled.
 .. figure:: figures/startup.png
 
    OUT after each of the startup bench's three supply ramps at tt (startup_1.txt to
-   startup_3.txt, extracted), from all nodes at zero with VREF present and vd = 20 mV. The
-   dashed line is the target VREF + 20 vd = 1.3 V.
+   startup_3.txt, extracted), each a transient of its own on one rig, from all nodes at zero
+   with VREF present and vd = 20 mV. The dashed line is the target VREF + 20 vd = 1.3 V.
 
 .. figure:: figures/hd3.png
 
@@ -1073,7 +1102,7 @@ third-harmonic factor of equation (33), which is zero at X = 0.451 and 2.742 and
        second null at 2.74 on the flat side of the curve, away from the first null at 0.45
        that moves with every mV of threshold, and pay for it in current. The model fits the
        simplified form of equation (7), whose Bessel terms it uses, and gets X = 2.78 at tt
-       and 2.84 at ff_hot.
+       and 2.83 at ff_hot in the CI run on commit 56c96d8.
    * - Equation (38) headroom
      - VGS0 = 0.385 V, VTH,min = 0.120 V, S3dg = 0.01 gives VDS0 = 0.257 V at a nominal
        VDS of 1 V (Section V).
@@ -1107,12 +1136,13 @@ third-harmonic factor of equation (33), which is zero at X = 0.451 and 2.742 and
    * - Compensation
      - Not in the paper.
      - Miller capacitor of four 19 um x 19 um MIM units, about 2.9 pF, with a nulling
-       res_high_po of about 1.2 kOhm. GBW near gm1/Cc = 50 MHz and a loop crossover near
+       res_high_po of about 1.9 kOhm. GBW near gm1/Cc = 50 MHz and a loop crossover near
        2.5 MHz by design (amplifier netlist).
      - The kit's MIM generator draws at most 30 um x 30 um, so the capacitor is four units.
        The nulling resistor sits above 1/gm of the output device to keep the zero in the
        left half-plane. The extraction adds about 5% to the capacitor from its metal4
-       straps, which costs about 0.8 degrees of phase margin (Design notes, Layout).
+       straps, which cost about 0.8 degrees of phase margin before the cascoded load (Design notes,
+       Layout).
 
 A note on the paper's equation (38) example. With its own numbers, equation (38) as printed
 gives VDS0 = (VGS0 - VTH,min)/n + phit abs(ln(3 F3,max S3dg)) = 0.204 V + 0.198 V = 0.40 V,
