@@ -837,3 +837,60 @@ Each bench's share
    budget before the ripple loop, and the clock block keeps its devices. The largest shares left
    are enable_mismatch, whose deck already takes KLU and whose length the disabled spell of 50 us
    and the wake-up set, and the chopped runs, whose clock edges set their steps.
+
+The first CI run spent 166 CPU-minutes
+   The estimate above missed by half. CI on a clean clone of commit 7e46c14, with the cascoded
+   load and every deck change above, printed 166.0 CPU-minutes and took 33 min 49 s on 8 cores.
+   Its run folders, read by ``scripts/bench_times.py``, give each bench's share as the time from a
+   run's command file to its log. A run takes one thread, and with eight of them on eight cores
+   each ran about 1.5 times slower than the same run alone, which the estimate had scaled the
+   other way, and the new load's extraction adds nodes to every deck.
+
+   ==========================  ==========  ============  ====================================
+   Bench or fault              Runs        CPU-minutes   What sets its time
+   ==========================  ==========  ============  ====================================
+   enable_mismatch             50          23.2          CLK's edges through the disabled spell
+   chop_mismatch               20          19.4          1 ns step and the clock's edges
+   hd3                         6           17.4          the chopped runs' clock edges
+   transfer                    6           16.9          the chopped runs' clock edges
+   model                       3           13.9          the stage deck's DC sweeps
+   chop                        6           13.7          1 ns step, with the 4 MHz runs
+   startup_mismatch            50          11.4
+   toggle                      3           9.0           six rigs in one transient
+   fault ch3_static            3           6.2           three chopped samples
+   offset                      50          5.0
+   macro's ac                  3           4.0           the macro extracted with resistance
+   the other faults            13          6.9
+   the other benches           133         9.9
+   all runs                    346         156.9
+   the rest                                9.1           layout, tests, DRC, LVS, extraction
+   ==========================  ==========  ============  ====================================
+
+   We then made three more changes. The wakeup_mismatch row runs with CLK at VSS, as every bench
+   but the disabled current's does: the 4 MHz clock through the disabled spell took 60% of the
+   deck's time, and without it the 50 samples took 5.9 CPU-minutes against 23.2 and read 3.95 us
+   to 4.23 us against 3.89 us to 4.23 us. The model's stage deck holds the choppers in phase 1 by
+   sources, not by the clock block, whose devices made each of its 1,160 DC points about twice as
+   slow (190 s against 100 s for the sweeps at tt), with every figure of the model unchanged.
+   And CI runs the block and macro configurations beside the whole circuit's, which saves wall
+   time and no CPU. A 2 ns step in place of 1 ns in the 20 offset samples saved 42% of their time,
+   but moved the offset by 2.1 uV and 2.3 uV in two samples, more than 1% of the 0.2 mV limit,
+   and the residual by 2.2 uV, so the step stays at 1 ns.
+
+The second CI run spent 124.9 CPU-minutes
+   CI on a clean clone of commit 56c96d8, with those three changes, printed 124.9 CPU-minutes and
+   took 22 min 50 s on 8 cores, every configuration SIGNOFF PASS. Its run folders put
+   enable_mismatch at 5.5 CPU-minutes and the model at 8.1. With the block configurations beside
+   the whole circuit's, up to sixteen runs shared the eight cores for a while, so the folders'
+   times, which count waiting too, add up to 127.0, above the CPU time itself. To close the last
+   5 CPU-minutes, the fast start-up ramps now run 60 us past their end in place of 100 us, the
+   chop bench's second run at CLK = 4 MHz holds 10 of its periods in place of 20, and the hd3
+   deck settles for 10 us in place of 20 us, its floor case alike. Eight start-up samples at tt
+   read as before to the 0.1 us, the 4 MHz residual at tt 4.2399 uV against 4.2403 uV, and HD3 at
+   ff_hot -93.258 dBc and -92.882 dBc against -93.258 dBc and -92.884 dBc with CHOP low and high.
+   The toggle bench runs its one rig once for each case as well, each to 60 us past its last
+   rising edge and the slow-edge case to 130 us, in place of six rigs in one 130 us transient. Its
+   slowest wake-up reads 4.12 us and 4.92 us at tt and ss_cold, as before, in a quarter of the
+   time (41.7 s against 155.6 s at tt). Case 2 alone, no longer on the other rigs' steps, reads
+   3.24 us against 3.07 us at tt. Picking the case in a B-source with == missed cases 3 and 6,
+   which then read as never settling, so the deck picks with a tolerance.
