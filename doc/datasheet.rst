@@ -164,7 +164,7 @@ Electrical characteristics
 --------------------------
 
 The figures come from the ``signoff run signoff/jarlin.toml`` inside one ``.ci/run`` on a clean
-clone of commit 56c96d8, with the layouts built from source and CHOP low. The view says which netlist made
+clone of commit 4861835, with the layouts built from source and CHOP low. The view says which netlist made
 each figure: extracted (the drawn blocks' extraction) or model (the Python model, fitted from
 its own block simulations of the extracted blocks at the same corner). The limits are the
 specification's. Rows that the specification sets at the typical corner alone were run there
@@ -398,8 +398,8 @@ The figures come from the enable and toggle benches in the same sign-off run as 
 the extracted blocks. The enable bench starts settled and enabled, holds EN low for 50 us with CLK
 running at 4 MHz and CHOP low, and raises EN again with a 100 ns edge. Its mismatch samples hold
 CLK at VSS, as every other bench does with CHOP low. It reads the supply current over the last 20
-us with EN low, under Gear integration. The toggle bench gives each change of EN a copy of the IP
-of its own and prints the slowest. The six changes are EN low for 100 ns, EN down to VDD/2 for 200
+us with EN low, under Gear integration. The toggle bench runs one copy of the IP once for each
+change of EN and prints the slowest. The six changes are EN low for 100 ns, EN down to VDD/2 for 200
 ns, and EN low for 2 us and for 20 us, each in the middle of a start-up. The last two are EN rising
 over 100 us with a 10 us dwell at VDD/2, and EN held low through a 10 us supply ramp and raised at
 30 us. A wake-up ends when OUT stays within 5 mV of VREF + 20 vd and the start-up current below 1%
@@ -463,7 +463,7 @@ of the core's, and it is counted from the end of EN's last rising edge.
      - at most 10 us
      - 4.12 us
      - 4.92 us
-     - 3.73 us
+     - 3.72 us
      - extracted
    * - Supply current with EN at VDD/2
      - second half of the 10 us dwell, both triggers still off
@@ -501,7 +501,7 @@ with metal4 straps over the amplifier's long metal2 buses (Design notes, Drawn m
    top left, the reference in the middle and the clock block at the right above the amplifier,
    every pin on the top edge.
 
-In the CI run on commit 56c96d8 the macro is 245.235 um wide and 238.655 um tall, 58,524 um2.
+In the CI run on commit 4861835 the macro is 245.235 um wide and 238.655 um tall, 58,524 um2.
 Every pin is on metal3 at the top edge, from the LEF's origin at the lower left corner. VSS also
 runs the whole left edge.
 
@@ -554,7 +554,7 @@ The amplifier's inputs P and N are its high-impedance nodes, so their coupling i
 common-mode error, and behind CH1 the pair's gates gp and gn float through each gap, so any
 charge that reaches one gate alone is offset too. The table sums the capacitors of the macro's
 extraction with resistance (the netlist that ``signoff run signoff/jarlin_macro.toml`` extracts
-in the CI run on commit 56c96d8, read by ``scripts/net_capacitance.py``) over the pieces of each
+in the CI run on commit 4861835, read by ``scripts/net_capacitance.py``) over the pieces of each
 net. It leaves out the devices' own gate capacitance.
 
 .. list-table::
@@ -609,7 +609,7 @@ within 0.02 fF of each other (Design notes, PHASE2 ran beside one input gate). N
 The macro's configuration, signoff/jarlin_macro.toml, runs DRC, LVS (against the leaves'
 schematics), extraction with resistance and the LEF check on the whole, and holds one row. Its
 planted layout fault, P and N crossed in the macro's wiring, is caught by LVS. The figures come
-from ``signoff run signoff/jarlin_macro.toml`` inside the CI run on commit 56c96d8, which
+from ``signoff run signoff/jarlin_macro.toml`` inside the CI run on commit 4861835, which
 ends SIGNOFF PASS.
 
 .. list-table::
@@ -812,7 +812,7 @@ wave from OUT is not built yet.
 CH2 and CH3 switch together a few gates before CH1 closes the other way, so that through CH1's
 gap the pair's correcting current keeps its sign (Design notes, The mirror's positional offset
 held the residual near 12 uV). The clock block's own figures come from ``signoff run
-signoff/jarlin_clk.toml`` in the CI run on commit 56c96d8, on its extracted layout with 0.1 pF on
+signoff/jarlin_clk.toml`` in the CI run on commit 4861835, on its extracted layout with 0.1 pF on
 each phase. Its bench prints the overlap, the break and the swap beside the row, and its planted
 fault (the gap delay bypassed) is caught by the row.
 
@@ -846,7 +846,7 @@ fault (the gap delay bypassed) is caught by the row.
      - extracted
 
 The whole circuit's chopped rows are the project's own (Jarlin architecture, section The chopped
-input stage), each with its reason in signoff/jarlin.toml, from the CI run on commit 56c96d8 on
+input stage), each with its reason in signoff/jarlin.toml, from the CI run on commit 4861835 on
 the extracted blocks. The residual offset is P - N averaged over 20 whole chopper periods at zero
 shunt voltage, the offset OUT against VREF at the pin over 10, referred to the input. The chop
 bench runs the residual a second time at CLK = 4 MHz, where the edge terms double, and prints it
@@ -963,7 +963,7 @@ impedance over one plus the global loop gain at the harmonic. The loop holds OUT
 sinusoidal, so the output PMOS's inversion term must carry the loads' current divided by its own
 drain modulation, and the Bessel terms of the paper (equations (18) and (21) to (24), carried to
 order 5) give what a sine at the gate delivers instead. The 2f part goes back to the gate through
-the loop and mixes into 3f. At tt the shares, from the model bench in the CI run on commit 56c96d8,
+the loop and mixes into 3f. At tt the shares, from the model bench in the CI run on commit 4861835,
 are:
 
 .. list-table::
@@ -1102,7 +1102,7 @@ third-harmonic factor of equation (33), which is zero at X = 0.451 and 2.742 and
        second null at 2.74 on the flat side of the curve, away from the first null at 0.45
        that moves with every mV of threshold, and pay for it in current. The model fits the
        simplified form of equation (7), whose Bessel terms it uses, and gets X = 2.78 at tt
-       and 2.83 at ff_hot in the CI run on commit 56c96d8.
+       and 2.83 at ff_hot in the CI run on commit 4861835.
    * - Equation (38) headroom
      - VGS0 = 0.385 V, VTH,min = 0.120 V, S3dg = 0.01 gives VDS0 = 0.257 V at a nominal
        VDS of 1 V (Section V).

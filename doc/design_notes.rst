@@ -894,3 +894,34 @@ The second CI run spent 124.9 CPU-minutes
    time (41.7 s against 155.6 s at tt). Case 2 alone, no longer on the other rigs' steps, reads
    3.24 us against 3.07 us at tt. Picking the case in a B-source with == missed cases 3 and 6,
    which then read as never settling, so the deck picks with a tolerance.
+
+The third CI run spent 109.5 CPU-minutes
+   CI on a clean clone of commit 4861835 printed 109.5 CPU-minutes and took 21 min 7 s on 8
+   cores, every configuration SIGNOFF PASS with its faults caught. Each bench's share, from its
+   run folders by ``scripts/bench_times.py``, is below. The folders' times count the waits of the
+   runs that shared the cores too, so they add up to a little more than the CPU time.
+
+   ==========================  ==========  ============
+   Bench or fault              Runs        CPU-minutes
+   ==========================  ==========  ============
+   chop_mismatch               20          17.9
+   transfer                    6           16.0
+   hd3                         6           14.7
+   chop                        6           9.8
+   startup_mismatch            50          8.9
+   model                       3           8.1
+   enable_mismatch             50          5.4
+   macro's ac                  3           5.3
+   fault ch3_static            3           5.2
+   offset                      50          4.0
+   cmrr                        50          2.7
+   ac                          53          2.5
+   toggle                      3           1.6
+   the other faults            13          4.9
+   the other benches           30          3.7
+   all runs                    346         110.7
+   ==========================  ==========  ============
+
+   The chopped runs (chop_mismatch, chop, the chopped halves of transfer and hd3, and the fault
+   ch3_static) now take about half of it, and their clock edges set their steps. The ripple loop
+   adds chopped rows, so a leaner clock block is where the next CPU-minutes are.

@@ -36,7 +36,7 @@ OUT = VREF + 20 (VINP - VINN) in the linear range.
 
 ## Results
 
-The four blocks are drawn in Magic from the kit's device generators, and every row of the whole circuit simulates their extracted netlists: the amplifier, the clock and the reference with capacitance only, and the resistor network with its wire resistance too, since wire in series with R1 is gain error. The figures below come from the `signoff run signoff/jarlin.toml` inside one `.ci/run` on a clean clone of commit @@COMMIT@@, with the layouts built from source, CHOP low unless a row says otherwise. The model rows come from the model bench of the same run, which fits its parameters from its own block simulations of the extracted blocks at each corner. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the full table, the plots and what changed from the 65 nm design. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors). Mismatch rows take 50 fixed-seed samples at tt.
+The four blocks are drawn in Magic from the kit's device generators, and every row of the whole circuit simulates their extracted netlists: the amplifier, the clock and the reference with capacitance only, and the resistor network with its wire resistance too, since wire in series with R1 is gain error. The figures below come from the `signoff run signoff/jarlin.toml` inside one `.ci/run` on a clean clone of commit 4861835, with the layouts built from source, CHOP low unless a row says otherwise. The model rows come from the model bench of the same run, which fits its parameters from its own block simulations of the extracted blocks at each corner. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the full table, the plots and what changed from the 65 nm design. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors). Mismatch rows take 50 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -66,14 +66,14 @@ Beyond the specification, the project holds rows of its own, each with its reaso
 | OUT with EN low | at most 0.1 V | 5.2 mV | 4.8 mV | 6.8 mV | extracted |
 | Wake-up after 50 us disabled | at most 10 us | 4.05 us | 4.69 us | 3.65 us | extracted |
 | Wake-up with mismatch, slowest of 50 samples, CLK at VSS | at most 10 us | 4.23 us | | | extracted |
-| Slowest wake-up over six changes of EN | at most 10 us | 4.12 us | 4.92 us | 3.73 us | extracted |
+| Slowest wake-up over six changes of EN | at most 10 us | 4.12 us | 4.92 us | 3.72 us | extracted |
 | Model HD3 against transistors at every corner | within 3 dB | 0.40 dB | 0.75 dB | 0.40 dB | model |
 
 The hd3 bench also prints HD2 and THD (second to ninth harmonic), which hold no row: HD2 is -78.9, -77.5 and -79.7 dBc and THD -78.2, -76.6 and -79.5 dBc at tt, ss_cold and ff_hot. The enable bench prints the VREF pin current, 16.1 uA, 14.7 uA and 18.1 uA at tt, ss_cold and ff_hot, the same enabled and disabled, and the toggle bench the supply current while EN dwells at VDD/2, 5.0 uA, 3.0 uA and 8.5 uA. The worst HD3 over the crossings of the specification's ranges is -75.8 dBc at fs, 1.71 V and 85 C (doc/crossings.rst, outside CI, before the chopped input stage and not run since). `make cload`, outside CI, gives the largest load on OUT at 45 degrees of phase margin as 79.7 pF, 128.3 pF and 48.4 pF at tt, ss_cold and ff_hot, also from before the chopped input stage.
 
 ### The chopped input stage
 
-With CHOP high and CLK at 2 MHz the choppers run at 1 MHz. These rows are the project's own, from the architecture's section The chopped input stage, each with its reason in signoff/jarlin.toml, from the same CI run. All of them are met. The cascoded load holds the mirror drains that feed o1 and dg within 0.4 mV of each other by position, so the residual that chopping leaves stays under 5 uV at every corner. The chop bench runs the residual's rows a second time at CLK = 4 MHz, where the edge terms double, and prints that figure beside the row's (Design review, finding 34).
+With CHOP high and CLK at 2 MHz the choppers run at 1 MHz. These rows are the project's own, from the architecture's section The chopped input stage, each with its reason in signoff/jarlin.toml, from the same CI run. All of them are met. The cascoded load holds the mirror drains that feed o1 and dg within 0.4 mV of each other by position, so the residual that chopping leaves stays under 5 uV at every corner. Under mismatch the unchopped cascodes and CH2's switches still spread it: the 20 offset samples, read over their 10 periods, put it between -2.9 uV and 10.3 uV, one of them past 10 uV, though no row reads those samples (Design notes, The cascoded load). The chop bench runs the residual's rows a second time at CLK = 4 MHz, where the edge terms double, and prints that figure beside the row's (Design review, finding 34). The cascoded load, with the nulling resistor raised to 1.9 kOhm, moves the phase margin at ff_hot from 58.7 to 59.4 degrees and leaves the noise at 10 kHz with CHOP low at 18.6 nV/rtHz, and its output resistance lifts the open-loop gain from 84.6 dB to 110.2 dB at tt, which takes the transfer error from 0.88 mV to 0.38 mV.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -128,7 +128,7 @@ The whole circuit's rows also run on the macro extracted whole with resistance, 
 | Wake-up with mismatch, slowest | at most 10 us | 4.34 us | 4.17 us | | | | | extracted |
 | Slowest wake-up over six changes of EN | at most 10 us | 4.12 us | 4.12 us | 4.81 us | 4.82 us | 3.65 us | 3.66 us | extracted |
 
-The pictures in doc/figures/ are drawn from the built GDS by scripts/plot_layout.py. The crossings of the specification's ranges (ten corners, outside CI) are in doc/crossings.rst, and every row held there before the chopped input stage. The whole circuit's configuration plants four circuit faults, each in both views of its block: R2a one unit short in the network's array table (caught by the gain row, and as a second entry by the model's gain-error row), the reference's start-up injection held off (caught by the startup row), the start-up's series switch driven from the disable line instead of the enable line, so that it stays open after enabling (caught by the wakeup row, which reads the run's 75 us at every corner), and CH3 left static, so that the mirror's mismatch is no longer chopped (caught by the residual row with mismatch, whose first sample reads -84.5 uV). `signoff/pending` holds no open item of the specification. It lists what the architecture plans and is not built yet, and CI's CPU time, which misses its budget, and CI prints it. CI on a clean clone of commit @@COMMIT@@ took @@WALL@@ on 8 cores and printed @@CPU@@ CPU-minutes, against the architecture's 120 CPU-minutes; the design notes (CI's CPU time) give each bench's share.
+The pictures in doc/figures/ are drawn from the built GDS by scripts/plot_layout.py. The crossings of the specification's ranges (ten corners, outside CI) are in doc/crossings.rst, and every row held there before the chopped input stage. The whole circuit's configuration plants four circuit faults, each in both views of its block: R2a one unit short in the network's array table (caught by the gain row, and as a second entry by the model's gain-error row), the reference's start-up injection held off (caught by the startup row), the start-up's series switch driven from the disable line instead of the enable line, so that it stays open after enabling (caught by the wakeup row, which reads the run's 75 us at every corner), and CH3 left static, so that the mirror's mismatch is no longer chopped (caught by the residual row with mismatch, whose first sample reads -84.5 uV). `signoff/pending` holds no open item of the specification. It lists what the architecture plans and is not built yet, and CI prints it. CI on a clean clone of commit 4861835 took 21 min 7 s on 8 cores and printed 109.5 CPU-minutes, within the architecture's 120 CPU-minutes; the design notes (CI's CPU time) give each bench's share.
 
 ## Getting started
 
