@@ -153,7 +153,7 @@ Other targets are `make layout` (draws the four blocks and then the macro in bat
 | signoff/ | the sign-off configuration of the whole circuit, one of each drawn block and one of the macro, the locked limits and the pending list |
 | macro/ | the configuration that runs the whole circuit's rows on the macro, outside CI |
 | crossings/ | the crossing corners and the configurations that run the benches there |
-| scripts/ | the network generator, the layout pictures, the datasheet plots, the reader of the load sweep (largest_load.py) and the sum of extracted capacitance between nets (net_capacitance.py) |
+| scripts/ | the network generator, the layout pictures, the datasheet plots, the reader of the load sweep (largest_load.py), the sum of extracted capacitance between nets (net_capacitance.py) and each bench's share of a sign-off run's time from its run folders (bench_times.py) |
 | model/ | the Python model (jarlin_model.py), its command bench (bench.py) and the decks of its block simulations |
-| tests/ | pytest tests of the measurement code, the model, the generator, the headroom, the dead-reference case, the readers of the datasheet plots and the capacitance sum; tests/cases holds their inputs and tests/faults the planted faults |
+| tests/ | pytest tests of the measurement code, the model, the generator, the headroom, the dead-reference case, the readers of the datasheet plots, the capacitance sum and the bench times; tests/cases holds their inputs and tests/faults the planted faults |
 | doc/ | datasheet, design review, design notes, crossings, and the plots and layout pictures in doc/figures |
